@@ -1,0 +1,44 @@
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+VENV := .venv
+# run from the tree, so that a patched copy of the project runs its own code
+ILISIZE := $(VENV)/bin/python -m ilisize
+CELL := vector_modulator
+SIZES := sizes/$(CELL).toml
+SOURCES := $(wildcard ilisize/*.py) pyproject.toml
+
+.PHONY: all netlist layout table signoff test clean
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: cells/$(CELL).spice
+
+layout: build/gds/$(CELL).gds
+
+cells/$(CELL).spice: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(ILISIZE) netlist --sizes $(SIZES) --out $@
+
+build/gds/$(CELL).gds: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(ILISIZE) layout --sizes $(SIZES) --out $@
+
+# The state table is its own step and never a prerequisite, so a build never refits it.
+table: $(VENV)/installed
+	$(ILISIZE) table --sizes $(SIZES) --out cells
+
+build/table/$(CELL)_states.csv: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(ILISIZE) table --sizes $(SIZES) --out build/table
+
+signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/table/$(CELL)_states.csv
+	signoff run signoff/$(CELL).toml
+
+test: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q
+
+clean:
+	rm -rf build

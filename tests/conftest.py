@@ -1,0 +1,21 @@
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    return ROOT
+
+
+@pytest.fixture
+def sizes_text():
+    return (ROOT / "sizes/vector_modulator.toml").read_text()
+
+
+def pytest_configure(config):
+    os.environ.setdefault("PDK", "ihp-sg13g2")

@@ -1,0 +1,30 @@
+# ilisize
+
+ilisize sizes, lays out and signs off the active vector modulator of a 60 GHz bidirectional beamformer on IHP SG13G2. The modulator sums the output currents of two Gilbert-cell variable-gain amplifiers, driven in quadrature, on a pair of rppd load resistors. A binary-weighted nmos current DAC sets the magnitude of each amplifier's gain and a fully switched quad sets its sign, so the pair places the output vector anywhere in the plane. The tool writes the schematic, the state table of the 256 control states and the layout from one sizes file, and hands them to the sign-off.
+
+## Use
+
+Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT`.
+
+| command | what it does |
+| --- | --- |
+| `make` | builds the Python environment, writes cells/vector_modulator.spice and build/gds/vector_modulator.gds from sizes/vector_modulator.toml, and runs `signoff run signoff/vector_modulator.toml` |
+| `make test` | builds the Python environment and runs the tests |
+
+`make table` rewrites the committed state table, which no other target touches. The steps also run alone as `ilisize netlist`, `ilisize table` and `ilisize layout`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the drawn cell (DRC, LVS, extraction) and runs the benches on the extracted netlist at every corner and mismatch sample against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, with a reason on each row.
+
+## Files
+
+| folder | contents |
+| --- | --- |
+| ilisize/ | the Python package and its command `ilisize` |
+| sizes/ | the sizes of the vector modulator |
+| cells/ | the generated schematic and state table |
+| benches/ | ngspice decks and their post script |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design document and the design review |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
