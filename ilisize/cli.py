@@ -22,7 +22,8 @@ def table(arguments):
 def layout(arguments):
     from . import kit, layout as layout_module
     kit.root()
-    print(layout_module.write(arguments.sizes, arguments.out))
+    outline = layout_module.write(arguments.sizes, arguments.out)
+    print(f"{arguments.out}: {outline['width']:g} um by {outline['height']:g} um, {outline['area']:g} um2")
 
 
 def main(argv=None):

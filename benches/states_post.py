@@ -1,0 +1,142 @@
+import cmath
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+PHASE_STATES = 16
+AMPLITUDE_CODES = 16
+PHASE_STEP_DEG = 22.5
+COLUMNS = ("state", "gain_real", "gain_imag", "supply_ma")
+DATA = "states.dat"
+LIMITS = Path("signoff/vector_modulator.limits.toml")
+
+
+class DataError(Exception):
+    pass
+
+
+def read(path):
+    """The complex gains and supply currents in mA of the 256 states, in state order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
+    if not lines:
+        raise DataError(f"data file {path} is empty")
+    if tuple(lines[0].split()) != COLUMNS:
+        raise DataError(f"data file {path} does not start with the header {' '.join(COLUMNS)}")
+    rows = lines[1:]
+    if len(rows) != PHASE_STATES * AMPLITUDE_CODES:
+        raise DataError(f"data file {path} holds {len(rows)} states, not {PHASE_STATES * AMPLITUDE_CODES}")
+    gains, currents = [], []
+    for state, line in enumerate(rows):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)) or values[0] != state:
+            raise DataError(f"data file {path}: line {state + 2} is not state {state} and three finite numbers: {line.strip()!r}")
+        gain = complex(values[1], values[2])
+        if gain == 0:
+            raise DataError(f"data file {path}: state {state} has zero gain, so its phase is undefined")
+        gains.append(gain)
+        currents.append(values[3])
+    return gains, currents
+
+
+def limits(path=LIMITS):
+    """The max of the phase_rms and gain_rms rows, which also bound the control range."""
+    path = Path(path)
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except OSError as error:
+        raise DataError(f"limits file {path} can't be read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DataError(f"limits file {path} is not valid TOML: {error}") from None
+    found = []
+    for name in ("phase_rms", "gain_rms"):
+        value = rows.get(name, {}).get("max")
+        if not isinstance(value, (int, float)):
+            raise DataError(f"limits file {path} has no max for the row {name}")
+        found.append(float(value))
+    return tuple(found)
+
+
+def by_code(gains):
+    return [gains[code * PHASE_STATES:(code + 1) * PHASE_STATES] for code in range(AMPLITUDE_CODES)]
+
+
+def wrap_deg(angle):
+    return angle - 360 * math.ceil((angle - 180) / 360)
+
+
+def rms(values):
+    return math.sqrt(sum(value * value for value in values) / len(values))
+
+
+def gains_db(gains):
+    return [20 * math.log10(abs(gain)) for gain in gains]
+
+
+def phase_errors_deg(gains):
+    return [wrap_deg(math.degrees(cmath.phase(gain / gains[0])) - state * PHASE_STEP_DEG) for state, gain in enumerate(gains)]
+
+
+def phase_rms_deg(gains):
+    return rms(phase_errors_deg(gains))
+
+
+def mean_gain_db(gains):
+    levels = gains_db(gains)
+    return sum(levels) / len(levels)
+
+
+def gain_rms_db(gains):
+    mean = mean_gain_db(gains)
+    return rms([level - mean for level in gains_db(gains)])
+
+
+def peak_gain_db(gains):
+    return min(gains_db(gains))
+
+
+def control_range_db(codes, phase_limit_deg, gain_limit_db):
+    """Mean gain of code 0 less that of the last code before the first one that misses either limit."""
+    last = None
+    for code, gains in enumerate(codes):
+        if phase_rms_deg(gains) > phase_limit_deg or gain_rms_db(gains) > gain_limit_db:
+            break
+        last = code
+    if last is None:
+        return 0.0
+    return mean_gain_db(codes[0]) - mean_gain_db(codes[last])
+
+
+def supply_ma(currents):
+    return max(currents)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not folder:
+            raise DataError("SIGNOFF_DIR is not set, so the bench run's folder is unknown")
+        gains, currents = read(Path(folder) / DATA)
+        phase_limit_deg, gain_limit_db = limits()
+    except DataError as error:
+        print(f"states_post: {error}", file=sys.stderr)
+        return 1
+    codes = by_code(gains)
+    print(f"phase_rms_deg = {phase_rms_deg(codes[0]):.4f}")
+    print(f"gain_rms_db = {gain_rms_db(codes[0]):.4f}")
+    print(f"peak_gain_db = {peak_gain_db(codes[0]):.4f}")
+    print(f"control_range_db = {control_range_db(codes, phase_limit_deg, gain_limit_db):.4f}")
+    print(f"supply_ma = {supply_ma(currents):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from ilisize import kit, runner, table
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURES = ("phase_rms_deg", "gain_rms_db", "peak_gain_db", "control_range_db", "supply_ma")
+
+specification = importlib.util.spec_from_file_location("states_post", ROOT / "benches/states_post.py")
+post = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(post)
+
+# values of tests/cases/vector_modulator_behavioural.spice
+OMEGA = 2 * math.pi * 60e9
+TRANSCONDUCTANCE = 40e-3
+FULL_CODE = 127
+PULLUP = 50.0
+Q_RESISTOR = 200.0
+Q_CAPACITOR = 2e-15
+SUPPLY_RESISTOR = 330.0
+SUPPLY_PER_CODE_MA = 1.0 / FULL_CODE
+SIGN_LOAD = 12e3
+LOGIC = 1.2
+VDD = 3.3
+
+
+def expected_gain(sign_i, code_i, sign_q, code_q, sense=1):
+    # each output sees the pull-up, the bench's 50 ohm and 20 fF, and half the differential current
+    side = 1 / (1 / PULLUP + 1 / 50 + 1j * OMEGA * 20e-15)
+    # the drive puts j times the I voltage on the Q input (sense -1 is Q lagging), and the section delays it
+    quadrature = sense * 1j / (1 + 1j * OMEGA * Q_RESISTOR * Q_CAPACITOR)
+    current = TRANSCONDUCTANCE / FULL_CODE * ((1 - 2 * sign_i) * code_i + (1 - 2 * sign_q) * code_q * quadrature)
+    return 2 * side * current
+
+
+def expected_supply_ma(sign_i, code_i, sign_q, code_q):
+    return 1000 * VDD / SUPPLY_RESISTOR + SUPPLY_PER_CODE_MA * (code_i + code_q) + 1000 * LOGIC * sign_i / SIGN_LOAD
+
+
+@pytest.fixture(scope="module")
+def states():
+    rows = table.read(ROOT / "cells/vector_modulator_states.csv")
+    return [row[3:] for row in rows]
+
+
+@pytest.fixture(scope="module")
+def result(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("runs")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        job = runner.Job("states_behavioural", Path("benches/states.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
+                         kit.corners()["tt"], figures=FIGURES, post="python3 benches/states_post.py")
+        return runner.run(job, root=folder)
+
+
+def test_hand_calculation_of_state_zero():
+    # 2 * 40 mS / (1/50 + 1/50 + j * 2 pi * 60 GHz * 20 fF) = 1.9314 - j0.3641, 5.867 dB
+    gain = expected_gain(0, 127, 0, 0)
+    assert gain.real == pytest.approx(1.9314, abs=1e-4)
+    assert gain.imag == pytest.approx(-0.3641, abs=1e-4)
+
+
+def test_gains_of_every_state_match_the_hand_calculation(result, states):
+    gains, currents = post.read(result.folder / "states.dat")
+    for state, (gain, current, controls) in enumerate(zip(gains, currents, states)):
+        assert gain == pytest.approx(expected_gain(*controls), rel=1e-4), f"state {state}"
+        assert current == pytest.approx(expected_supply_ma(*controls), abs=1e-4), f"state {state}"
+
+
+def test_figures_match_the_hand_calculation(result, states):
+    # the hand gains give phase_rms 5.23 deg at code 0, and code 13 is the first to pass 6 deg
+    codes = post.by_code([expected_gain(*controls) for controls in states])
+    phase_limit_deg, gain_limit_db = post.limits(ROOT / post.LIMITS)
+    assert result.figures["phase_rms_deg"] == pytest.approx(post.phase_rms_deg(codes[0]), abs=1e-3)
+    assert result.figures["gain_rms_db"] == pytest.approx(post.gain_rms_db(codes[0]), abs=1e-3)
+    assert result.figures["peak_gain_db"] == pytest.approx(post.peak_gain_db(codes[0]), abs=1e-3)
+    assert result.figures["control_range_db"] == pytest.approx(post.control_range_db(codes, phase_limit_deg, gain_limit_db), abs=1e-3)
+    assert result.figures["supply_ma"] == pytest.approx(max(expected_supply_ma(*controls) for controls in states), abs=1e-3)
+
+
+def test_hand_figures_tell_a_reversed_sense_and_end_the_range_inside(states):
+    codes = post.by_code([expected_gain(*controls) for controls in states])
+    reversed_codes = post.by_code([expected_gain(*controls, sense=-1) for controls in states])
+    assert post.phase_rms_deg(codes[0]) < 6 < post.phase_rms_deg(reversed_codes[0])
+    assert 0 < post.control_range_db(codes, 6, 1) < post.mean_gain_db(codes[0]) - post.mean_gain_db(codes[-1])
