@@ -48,8 +48,10 @@ vdq0 dq0 0 dc 0
 .option keepopinfo
 
 * KLU gave the same gains and currents to nine digits as the default solver on the
-* extracted cell, in a tenth of the time.
-.option klu
+* extracted cell, in a tenth of the time. With the default reltol the operating point of
+* some states failed outright at 125 C and in some mismatch samples; 1e-4 converged at all
+* the points tried.
+.option klu reltol=1e-4
 
 .control
 .include ../cells/vector_modulator_states.inc

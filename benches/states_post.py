@@ -10,6 +10,9 @@ AMPLITUDE_CODES = 16
 PHASE_STEP_DEG = 22.5
 COLUMNS = ("state", "gain_real", "gain_imag", "supply_ma")
 DATA = "states.dat"
+BAND_COLUMNS = ("frequency", "state", "gain_real", "gain_imag")
+BAND_DATA = "band.dat"
+BAND_FREQUENCIES_GHZ = (57, 60, 63, 66)
 LIMITS = Path("signoff/vector_modulator.limits.toml")
 
 
@@ -45,6 +48,40 @@ def read(path):
         gains.append(gain)
         currents.append(values[3])
     return gains, currents
+
+
+def read_band(path):
+    """The complex gains of the 16 phase states at amplitude code 0, in state order, for each frequency in GHz."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
+    if not lines:
+        raise DataError(f"data file {path} is empty")
+    if tuple(lines[0].split()) != BAND_COLUMNS:
+        raise DataError(f"data file {path} does not start with the header {' '.join(BAND_COLUMNS)}")
+    rows = lines[1:]
+    frequencies = len(BAND_FREQUENCIES_GHZ)
+    if len(rows) != PHASE_STATES * frequencies:
+        raise DataError(f"data file {path} holds {len(rows)} points, not {PHASE_STATES * frequencies}")
+    bands = {frequency: [] for frequency in BAND_FREQUENCIES_GHZ}
+    for row, line in enumerate(rows):
+        state, point = divmod(row, frequencies)
+        frequency = BAND_FREQUENCIES_GHZ[point]
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if (len(values) != len(BAND_COLUMNS) or not all(map(math.isfinite, values))
+                or not math.isclose(values[0], frequency * 1e9, rel_tol=1e-9) or values[1] != state):
+            raise DataError(f"data file {path}: line {row + 2} is not {frequency} GHz, state {state} and two finite numbers: "
+                            f"{line.strip()!r}")
+        gain = complex(values[2], values[3])
+        if gain == 0:
+            raise DataError(f"data file {path}: state {state} has zero gain at {frequency} GHz, so its phase is undefined")
+        bands[frequency].append(gain)
+    return bands
 
 
 def limits(path=LIMITS):
@@ -119,24 +156,45 @@ def supply_ma(currents):
     return max(currents)
 
 
-def main():
+def phase_rms_max_deg(bands):
+    return max(phase_rms_deg(gains) for gains in bands.values())
+
+
+def states_figures(folder):
+    gains, currents = read(folder / DATA)
+    phase_limit_deg, gain_limit_db = limits()
+    codes = by_code(gains)
+    return [("phase_rms_deg", phase_rms_deg(codes[0])),
+            ("gain_rms_db", gain_rms_db(codes[0])),
+            ("peak_gain_db", peak_gain_db(codes[0])),
+            ("control_range_db", control_range_db(codes, phase_limit_deg, gain_limit_db)),
+            ("supply_ma", supply_ma(currents))]
+
+
+def band_figures(folder):
+    bands = read_band(folder / BAND_DATA)
+    figures = [(f"phase_rms_{frequency}ghz_deg", phase_rms_deg(gains)) for frequency, gains in bands.items()]
+    return figures + [("phase_rms_max_deg", phase_rms_max_deg(bands))]
+
+
+BENCHES = {(): states_figures, ("band",): band_figures}
+
+
+def main(arguments=()):
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         if not folder:
             raise DataError("SIGNOFF_DIR is not set, so the bench run's folder is unknown")
-        gains, currents = read(Path(folder) / DATA)
-        phase_limit_deg, gain_limit_db = limits()
+        if tuple(arguments) not in BENCHES:
+            raise DataError(f"unknown arguments {' '.join(arguments)!r}; give none for the states bench or band for the band bench")
+        figures = BENCHES[tuple(arguments)](Path(folder))
     except DataError as error:
         print(f"states_post: {error}", file=sys.stderr)
         return 1
-    codes = by_code(gains)
-    print(f"phase_rms_deg = {phase_rms_deg(codes[0]):.4f}")
-    print(f"gain_rms_db = {gain_rms_db(codes[0]):.4f}")
-    print(f"peak_gain_db = {peak_gain_db(codes[0]):.4f}")
-    print(f"control_range_db = {control_range_db(codes, phase_limit_deg, gain_limit_db):.4f}")
-    print(f"supply_ma = {supply_ma(currents):.4f}")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -95,6 +95,12 @@ def sign_driver(path, sizes):
              sign["cascode_width"], sign["cascode_length"], 1, group),
         _mos(f"m{low}_sign_cascode_n", "sg13_hv_nmos", drive_n, "VB", cascode_n,
              sign["cascode_width"], sign["cascode_length"], 1, group),
+        # Keepers hold the cascode source of the off side near 1 V. Left to leakage, that node makes
+        # the operating point fail to converge at some states and corners.
+        _mos(f"m{low}_sign_keeper_p", "sg13_lv_nmos", cascode_p, "VREF", "VSS",
+             sizes["dac"]["keeper_width"], sizes["dac"]["keeper_length"], 1, group),
+        _mos(f"m{low}_sign_keeper_n", "sg13_lv_nmos", cascode_n, "VREF", "VSS",
+             sizes["dac"]["keeper_width"], sizes["dac"]["keeper_length"], 1, group),
         _rppd(f"r{low}_sign_load_p", "VDD", drive_p, sign["load_width"], sign["load_length"], group),
         _rppd(f"r{low}_sign_load_n", "VDD", drive_n, sign["load_width"], sign["load_length"], group),
         _npn(f"q{low}_follower_p", "VDD", drive_p, f"S{path}P", sign["follower_nx"], group),

@@ -1,0 +1,91 @@
+compression bench of vector_modulator
+
+xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 vector_modulator
+
+* solver and tolerance as in the states bench
+.option klu reltol=1e-4
+
+* supply
+vdd vdd 0 {vdd}
+
+* drive at 60 GHz, Q leading I by 90 degrees, AC coupled, level set in the control block
+vinip drive_ip 0 dc 0 sin(0 0 60g 0 0 0)
+vinin drive_in 0 dc 0 sin(0 0 60g 0 0 180)
+vinqp drive_qp 0 dc 0 sin(0 0 60g 0 0 90)
+vinqn drive_qn 0 dc 0 sin(0 0 60g 0 0 -90)
+cinip drive_ip inip 1u
+cinin drive_in inin 1u
+cinqp drive_qp inqp 1u
+cinqn drive_qn inqn 1u
+
+* load behind a DC block
+coutp outp load_p 1u
+coutn outn load_n 1u
+rloadp load_p 0 50
+rloadn load_n 0 50
+cloadp load_p 0 20f
+cloadn load_n 0 20f
+
+* control, at the 1.2 V logic level unless a row sets logic_high
+.param logic_high = 1.2
+.csparam logic = {logic_high}
+vsi si 0 dc 0
+vsq sq 0 dc 0
+vdi6 di6 0 dc 0
+vdi5 di5 0 dc 0
+vdi4 di4 0 dc 0
+vdi3 di3 0 dc 0
+vdi2 di2 0 dc 0
+vdi1 di1 0 dc 0
+vdi0 di0 0 dc 0
+vdq6 dq6 0 dc 0
+vdq5 dq5 0 dc 0
+vdq4 dq4 0 dc 0
+vdq3 dq3 0 dc 0
+vdq2 dq2 0 dc 0
+vdq1 dq1 0 dc 0
+vdq0 dq0 0 dc 0
+
+.control
+.include ../cells/vector_modulator_states.inc
+define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
+* state 0
+alter vsi = logic * state_sign_i[0]
+alter vsq = logic * state_sign_q[0]
+foreach index 6 5 4 3 2 1 0
+  let weight = 2 ^ $index
+  let level = logic * bit(state_code_i[0], weight)
+  alter vdi{$index} = level
+  let level = logic * bit(state_code_q[0], weight)
+  alter vdq{$index} = level
+end
+* 32 points per carrier period, 10 periods kept after 10 periods of settling
+let period = 1 / 60g
+let time_step = period / 32
+let start = 10 * period
+let stop = 20 * period
+set wr_vecnames
+set wr_singlescale
+set numdgt = 12
+foreach power_dbm -40 -35 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4
+  * The differential I amplitude gives the power into 100 ohm, and each input pin carries half of it.
+  let amplitude = sqrt(2 * 100 * 1m * 10 ^ ($power_dbm / 10)) / 2
+  alter @vinip[sin] = [ 0 $&amplitude 60g 0 0 0 ]
+  alter @vinin[sin] = [ 0 $&amplitude 60g 0 0 180 ]
+  alter @vinqp[sin] = [ 0 $&amplitude 60g 0 0 90 ]
+  alter @vinqn[sin] = [ 0 $&amplitude 60g 0 0 -90 ]
+  tran $&time_step $&stop $&start $&time_step
+  set transient = $curplot
+  linearize v(inip) v(inin) v(outp) v(outn)
+  set uniform = $curplot
+  let input = v(inip) - v(inin)
+  let output = v(outp) - v(outn)
+  * Every level after the first is appended to the data file as a block under its own header.
+  wrdata compression.dat input output
+  set appendwrite
+  destroy $uniform
+  destroy $transient
+end
+.endc
+
+.end

@@ -1,0 +1,96 @@
+transition bench of vector_modulator
+
+xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 vector_modulator
+
+* solver and tolerance as in the states bench
+.option klu reltol=1e-4
+
+* supply
+vdd vdd 0 {vdd}
+
+* drive at 60 GHz, 20 mV peak differential, Q leading I by 90 degrees, AC coupled
+vinip drive_ip 0 dc 0 sin(0 10m 60g 0 0 0)
+vinin drive_in 0 dc 0 sin(0 10m 60g 0 0 180)
+vinqp drive_qp 0 dc 0 sin(0 10m 60g 0 0 90)
+vinqn drive_qn 0 dc 0 sin(0 10m 60g 0 0 -90)
+cinip drive_ip inip 1u
+cinin drive_in inin 1u
+cinqp drive_qp inqp 1u
+cinqn drive_qn inqn 1u
+
+* load behind a DC block
+coutp outp load_p 1u
+coutn outn load_n 1u
+rloadp load_p 0 50
+rloadn load_n 0 50
+cloadp load_p 0 20f
+cloadn load_n 0 20f
+
+* control, at the 1.2 V logic level unless a row sets logic_high, stepped in the control block
+.param logic_high = 1.2
+.csparam logic = {logic_high}
+vsi si 0 pulse(0 0 0 20p 20p 1 2)
+vsq sq 0 pulse(0 0 0 20p 20p 1 2)
+vdi6 di6 0 pulse(0 0 0 20p 20p 1 2)
+vdi5 di5 0 pulse(0 0 0 20p 20p 1 2)
+vdi4 di4 0 pulse(0 0 0 20p 20p 1 2)
+vdi3 di3 0 pulse(0 0 0 20p 20p 1 2)
+vdi2 di2 0 pulse(0 0 0 20p 20p 1 2)
+vdi1 di1 0 pulse(0 0 0 20p 20p 1 2)
+vdi0 di0 0 pulse(0 0 0 20p 20p 1 2)
+vdq6 dq6 0 pulse(0 0 0 20p 20p 1 2)
+vdq5 dq5 0 pulse(0 0 0 20p 20p 1 2)
+vdq4 dq4 0 pulse(0 0 0 20p 20p 1 2)
+vdq3 dq3 0 pulse(0 0 0 20p 20p 1 2)
+vdq2 dq2 0 pulse(0 0 0 20p 20p 1 2)
+vdq1 dq1 0 pulse(0 0 0 20p 20p 1 2)
+vdq0 dq0 0 pulse(0 0 0 20p 20p 1 2)
+
+* The post script finds the midpoint of the control step on this unit step, which has the
+* same timing as the control sources.
+vstep control_step 0 pulse(0 1 0 20p 20p 1 2)
+
+.control
+.include ../cells/vector_modulator_states.inc
+define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
+let edge = 20p
+let delay = 200p
+* 32 points per carrier period
+let time_step = 1 / (60g * 32)
+* The post script fails a run whose output is still moving in its last 10 periods, so a
+* design slower than this stop time shows as a failure and not as a short settling time.
+let stop = 2n
+set wr_vecnames
+set wr_singlescale
+set numdgt = 12
+alter @vstep[pulse] = [ 0 1 $&delay $&edge $&edge 1 2 ]
+foreach target 8 4
+  * control sources
+  let initial = logic * state_sign_i[0]
+  let final = logic * state_sign_i[$target]
+  alter @vsi[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+  let initial = logic * state_sign_q[0]
+  let final = logic * state_sign_q[$target]
+  alter @vsq[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+  foreach index 6 5 4 3 2 1 0
+    let weight = 2 ^ $index
+    let initial = logic * bit(state_code_i[0], weight)
+    let final = logic * bit(state_code_i[$target], weight)
+    alter @vdi{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+    let initial = logic * bit(state_code_q[0], weight)
+    let final = logic * bit(state_code_q[$target], weight)
+    alter @vdq{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+  end
+  tran $&time_step $&stop 0 $&time_step
+  set transient = $curplot
+  linearize v(control_step) v(outp) v(outn)
+  set uniform = $curplot
+  let control = v(control_step)
+  let output = v(outp) - v(outn)
+  wrdata transition_0_{$target}.dat control output
+  destroy $uniform
+  destroy $transient
+end
+.endc
+
+.end
