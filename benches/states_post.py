@@ -8,8 +8,10 @@ from pathlib import Path
 PHASE_STATES = 16
 AMPLITUDE_CODES = 16
 PHASE_STEP_DEG = 22.5
-COLUMNS = ("state", "gain_real", "gain_imag", "supply_ma")
+COLUMNS = ("state", "gain_real", "gain_imag")
 DATA = "states.dat"
+SUPPLY_COLUMNS = ("v-sweep", "supply_ma")
+SUPPLY_DATA = "supply.dat"
 BAND_COLUMNS = ("frequency", "state", "gain_real", "gain_imag")
 BAND_DATA = "band.dat"
 BAND_FREQUENCIES_GHZ = (57, 60, 63, 66)
@@ -20,8 +22,7 @@ class DataError(Exception):
     pass
 
 
-def read(path):
-    """The complex gains and supply currents in mA of the 256 states, in state order."""
+def _rows(path, columns):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -29,25 +30,41 @@ def read(path):
         raise DataError(f"data file {path} can't be read: {error.strerror}") from None
     if not lines:
         raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != COLUMNS:
-        raise DataError(f"data file {path} does not start with the header {' '.join(COLUMNS)}")
-    rows = lines[1:]
-    if len(rows) != PHASE_STATES * AMPLITUDE_CODES:
-        raise DataError(f"data file {path} holds {len(rows)} states, not {PHASE_STATES * AMPLITUDE_CODES}")
-    gains, currents = [], []
-    for state, line in enumerate(rows):
+    if tuple(lines[0].split()) != columns:
+        raise DataError(f"data file {path} does not start with the header {' '.join(columns)}")
+    rows = []
+    for state, line in enumerate(lines[1:]):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)) or values[0] != state:
-            raise DataError(f"data file {path}: line {state + 2} is not state {state} and three finite numbers: {line.strip()!r}")
-        gain = complex(values[1], values[2])
-        if gain == 0:
+        if len(values) != len(columns) or not all(map(math.isfinite, values)) or values[0] != state:
+            raise DataError(f"data file {path}: line {state + 2} is not state {state} and {len(columns) - 1} finite numbers: "
+                            f"{line.strip()!r}")
+        rows.append(values[1:])
+    return rows
+
+
+def read(path):
+    """The complex gains of the states that the bench ran, in state order: whole amplitude codes from code 0."""
+    rows = _rows(path, COLUMNS)
+    if not rows or len(rows) % PHASE_STATES or len(rows) > PHASE_STATES * AMPLITUDE_CODES:
+        raise DataError(f"data file {path} holds {len(rows)} states, not whole amplitude codes of {PHASE_STATES} up to "
+                        f"{PHASE_STATES * AMPLITUDE_CODES}")
+    gains = []
+    for state, (real, imaginary) in enumerate(rows):
+        if real == 0 and imaginary == 0:
             raise DataError(f"data file {path}: state {state} has zero gain, so its phase is undefined")
-        gains.append(gain)
-        currents.append(values[3])
-    return gains, currents
+        gains.append(complex(real, imaginary))
+    return gains
+
+
+def read_supply(path):
+    """The supply current in mA of all 256 states, in state order."""
+    rows = _rows(path, SUPPLY_COLUMNS)
+    if len(rows) != PHASE_STATES * AMPLITUDE_CODES:
+        raise DataError(f"data file {path} holds {len(rows)} states, not {PHASE_STATES * AMPLITUDE_CODES}")
+    return [row[0] for row in rows]
 
 
 def read_band(path):
@@ -103,7 +120,7 @@ def limits(path=LIMITS):
 
 
 def by_code(gains):
-    return [gains[code * PHASE_STATES:(code + 1) * PHASE_STATES] for code in range(AMPLITUDE_CODES)]
+    return [gains[code * PHASE_STATES:(code + 1) * PHASE_STATES] for code in range(len(gains) // PHASE_STATES)]
 
 
 def wrap_deg(angle):
@@ -140,11 +157,21 @@ def peak_gain_db(gains):
     return min(gains_db(gains))
 
 
+def meets(gains, phase_limit_deg, gain_limit_db):
+    return phase_rms_deg(gains) <= phase_limit_deg and gain_rms_db(gains) <= gain_limit_db
+
+
 def control_range_db(codes, phase_limit_deg, gain_limit_db):
-    """Mean gain of code 0 less that of the last code before the first one that misses either limit."""
+    """Mean gain of code 0 less that of the last code before the first one that misses either limit.
+
+    The bench stops after the first code that misses, so codes may hold fewer than all 16; then
+    the last one it holds must be that miss.
+    """
+    if len(codes) < AMPLITUDE_CODES and meets(codes[-1], phase_limit_deg, gain_limit_db):
+        raise DataError(f"the bench stopped after code {len(codes) - 1}, which meets both limits, so the control range is unknown")
     last = None
     for code, gains in enumerate(codes):
-        if phase_rms_deg(gains) > phase_limit_deg or gain_rms_db(gains) > gain_limit_db:
+        if not meets(gains, phase_limit_deg, gain_limit_db):
             break
         last = code
     if last is None:
@@ -161,7 +188,7 @@ def phase_rms_max_deg(bands):
 
 
 def states_figures(folder):
-    gains, currents = read(folder / DATA)
+    gains, currents = read(folder / DATA), read_supply(folder / SUPPLY_DATA)
     phase_limit_deg, gain_limit_db = limits()
     codes = by_code(gains)
     return [("phase_rms_deg", phase_rms_deg(codes[0])),

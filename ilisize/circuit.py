@@ -67,10 +67,16 @@ def vga(path, sizes):
     for bit in range(dac["bits"]):
         units = 2**bit
         node = f"{low}_dac_{bit}"
+        # Every source finger is one unit wide, as in the reference diode. A 16 um finger carries
+        # 36% more current per um than eight of 2 um at the same gate voltage, so wider fingers
+        # would break the binary ratios.
         devices.append(_mos(f"m{low}_source_{bit}", "sg13_lv_nmos", node, "VREF", "VSS",
                             unit_width * units, dac["unit_length"], units, dac_group))
+        # The switches only carry the current, so their fingers are segments of segment_units units,
+        # which keeps the extracted cell small.
+        segments = max(1, units // dac["segment_units"])
         devices.append(_mos(f"m{low}_switch_{bit}", "sg13_lv_nmos", tail, f"D{path}[{bit}]", node,
-                            dac["switch_width"] * units, dac["switch_length"], units, dac_group))
+                            dac["switch_width"] * units, dac["switch_length"], segments, dac_group))
     # The keeper holds the tail node near 1 V at code 0, where it would otherwise float up to the base bias.
     devices.append(_mos(f"m{low}_keeper", "sg13_lv_nmos", tail, "VREF", "VSS",
                         dac["keeper_width"], dac["keeper_length"], 1, dac_group))

@@ -8,7 +8,7 @@ SCHEMA = {
     "input_pair": {"nx": int},
     "quad": {"nx": int},
     "load": {"width": float, "length": float},
-    "dac": {"bits": int, "unit_width": {"i": float, "q": float}, "unit_length": float, "switch_width": float,
+    "dac": {"bits": int, "unit_width": {"i": float, "q": float}, "unit_length": float, "segment_units": int, "switch_width": float,
             "switch_length": float, "keeper_width": float, "keeper_length": float},
     "reference": {"diode_width": float, "diode_fingers": int, "width": float, "length": float},
     "bias": {"top_width": float, "top_length": float, "middle_width": float, "middle_length": float,
@@ -70,4 +70,7 @@ def check(table, where="sizes"):
         raise IlisizeError(f"{where}: sign.follower_nx is outside the 1 to 10 emitters of npn13G2")
     if not 1 <= table["dac"]["bits"] <= 10:
         raise IlisizeError(f"{where}: dac.bits = {table['dac']['bits']} is outside 1 to 10")
+    segment = table["dac"]["segment_units"]
+    if segment & (segment - 1) or segment >= 2 ** table["dac"]["bits"]:
+        raise IlisizeError(f"{where}: dac.segment_units = {segment} is not a power of 2 under the full-scale code")
     return table

@@ -37,10 +37,20 @@ def ideal_codes():
     return [ideal(level_db=-2 * code) for code in range(16)]
 
 
-def data_text(gains, currents):
-    lines = [" state gain_real gain_imag supply_ma"]
-    lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e} {current:.12e}" for state, (gain, current) in enumerate(zip(gains, currents))]
+def data_text(gains):
+    lines = [" state gain_real gain_imag"]
+    lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e}" for state, gain in enumerate(gains)]
     return "\n".join(lines) + "\n"
+
+
+def supply_text(currents):
+    lines = [" v-sweep supply_ma"] + [f" {state:.12e} {current:.12e}" for state, current in enumerate(currents)]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, gains, currents):
+    (folder / "states.dat").write_text(data_text(gains))
+    (folder / "supply.dat").write_text(supply_text(currents))
 
 
 def run_script(folder):
@@ -108,6 +118,17 @@ def test_code_just_inside_a_limit_keeps_the_control_range(build, limit):
     assert post.control_range_db(codes, 6.0, 1.0) == pytest.approx(30.0)
 
 
+def test_control_range_of_a_bench_that_stopped_at_the_first_miss():
+    codes = ideal_codes()
+    codes[5] = with_phase_rms(6.01, level_db=-10)
+    assert post.control_range_db(codes[:6], 6.0, 1.0) == pytest.approx(8.0)
+
+
+def test_bench_that_stopped_at_a_code_that_meets_both_limits_fails():
+    with pytest.raises(post.DataError, match="stopped after code 5"):
+        post.control_range_db(ideal_codes()[:6], 6.0, 1.0)
+
+
 def test_control_range_is_zero_when_code_zero_fails():
     codes = ideal_codes()
     codes[0] = with_phase_rms(6.01)
@@ -127,12 +148,21 @@ def test_script_prints_the_figures(tmp_path):
     gains = [gain for codes in ideal_codes() for gain in codes]
     currents = [10.0] * 256
     currents[37] = 12.25
-    (tmp_path / "states.dat").write_text(data_text(gains, currents))
+    write(tmp_path, gains, currents)
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
     assert figures == pytest.approx({"phase_rms_deg": 0, "gain_rms_db": 0, "peak_gain_db": 0,
                                      "control_range_db": 30, "supply_ma": 12.25})
+
+
+def test_script_reads_a_run_that_stopped_early(tmp_path):
+    codes = ideal_codes()
+    codes[3] = with_gain_rms(1.01, level_db=-6)
+    write(tmp_path, [gain for gains in codes[:4] for gain in gains], [10.0] * 256)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "control_range_db = 4.0000" in done.stdout
 
 
 def cut(text):
@@ -143,7 +173,7 @@ def cut(text):
 
 def not_a_number(text):
     lines = text.splitlines(keepends=True)
-    lines[40] = " ".join(lines[40].split()[:2] + ["nan", "10.0"]) + "\n"
+    lines[40] = " ".join(lines[40].split()[:2] + ["nan"]) + "\n"
     return "".join(lines)
 
 
@@ -160,14 +190,15 @@ def out_of_order(text):
 @pytest.mark.parametrize("change, cause", [
     (None, "can't be read"),
     (lambda text: "", "is empty"),
-    (short, "holds 199 states, not 256"),
+    (short, "holds 199 states, not whole amplitude codes"),
     (cut, "line 41 is not state 39"),
     (not_a_number, "line 41 is not state 39"),
     (out_of_order, "line 11 is not state 9"),
     (lambda text: text.replace("gain_imag", "gain_phase"), "does not start with the header"),
 ])
 def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
-    text = data_text([gain for codes in ideal_codes() for gain in codes], [10.0] * 256)
+    text = data_text([gain for codes in ideal_codes() for gain in codes])
+    (tmp_path / "supply.dat").write_text(supply_text([10.0] * 256))
     if change:
         (tmp_path / "states.dat").write_text(change(text))
     done = run_script(tmp_path)
@@ -179,10 +210,25 @@ def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
     assert not message[0].lower().startswith("error")
 
 
+@pytest.mark.parametrize("change, cause", [
+    (None, "supply.dat can't be read"),
+    (lambda text: "".join(text.splitlines(keepends=True)[:100]), "holds 99 states, not 256"),
+    (lambda text: text.replace("supply_ma", "supply"), "does not start with the header"),
+    (lambda text: text.replace("1.000000000000e+01", "ten", 1), "line 2 is not state 0"),
+])
+def test_bad_supply_file_fails_with_its_cause(tmp_path, change, cause):
+    (tmp_path / "states.dat").write_text(data_text([gain for codes in ideal_codes() for gain in codes]))
+    if change:
+        (tmp_path / "supply.dat").write_text(change(supply_text([10.0] * 256)))
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert cause in done.stderr
+
+
 def test_zero_gain_fails(tmp_path):
     gains = [gain for codes in ideal_codes() for gain in codes]
     gains[17] = 0j
-    (tmp_path / "states.dat").write_text(data_text(gains, [10.0] * 256))
+    write(tmp_path, gains, [10.0] * 256)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "state 17 has zero gain" in done.stderr

@@ -52,3 +52,19 @@ def test_garbled_table_fails(tmp_path, body, cause):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(IlisizeError, match="can't be read"):
         table.read(tmp_path / "absent.csv")
+
+
+def test_source_form_matches_the_table():
+    rows = table.rounded(7)
+    text = table.sources_text(rows).replace("\n+ , ", ", ")
+    tables = {}
+    for line in text.splitlines()[1:]:
+        name = line.split()[1]
+        pairs = line[line.index("v(state_index),") + len("v(state_index),"):].rstrip(")").split(",")
+        values = [int(value) for value in pairs[1::2]]
+        assert [int(index) for index in pairs[0::2]] == list(range(256))
+        tables[name] = values
+    assert tables["state_sign_q"] == [row[5] for row in rows]
+    # state 1 has I code 117 = 1110101 in binary
+    assert [tables[f"state_di{bit}"][1] for bit in range(7)] == [1, 0, 1, 0, 1, 1, 1]
+    assert all(sum(tables[f"state_dq{bit}"][state] << bit for bit in range(7)) == rows[state][6] for state in range(256))
