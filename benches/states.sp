@@ -23,64 +23,59 @@ rloadn load_n 0 50
 cloadp load_p 0 20f
 cloadn load_n 0 20f
 
-* Control from the state table, at the 1.2 V logic level unless a row sets logic_high.
-* Each table source follows the node state_index, so a dc sweep of vstate steps through the
-* 256 states and an alter of vstate sets one state.
+* control, at the 1.2 V logic level unless a row sets logic_high
 .param logic_high = 1.2
-.include ../cells/vector_modulator_states_sources.inc
-vstate state_index 0 dc 0
-esi si 0 state_sign_i 0 {logic_high}
-esq sq 0 state_sign_q 0 {logic_high}
-edi6 di6 0 state_di6 0 {logic_high}
-edi5 di5 0 state_di5 0 {logic_high}
-edi4 di4 0 state_di4 0 {logic_high}
-edi3 di3 0 state_di3 0 {logic_high}
-edi2 di2 0 state_di2 0 {logic_high}
-edi1 di1 0 state_di1 0 {logic_high}
-edi0 di0 0 state_di0 0 {logic_high}
-edq6 dq6 0 state_dq6 0 {logic_high}
-edq5 dq5 0 state_dq5 0 {logic_high}
-edq4 dq4 0 state_dq4 0 {logic_high}
-edq3 dq3 0 state_dq3 0 {logic_high}
-edq2 dq2 0 state_dq2 0 {logic_high}
-edq1 dq1 0 state_dq1 0 {logic_high}
-edq0 dq0 0 state_dq0 0 {logic_high}
+.csparam logic = {logic_high}
+vsi si 0 dc 0
+vsq sq 0 dc 0
+vdi6 di6 0 dc 0
+vdi5 di5 0 dc 0
+vdi4 di4 0 dc 0
+vdi3 di3 0 dc 0
+vdi2 di2 0 dc 0
+vdi1 di1 0 dc 0
+vdi0 di0 0 dc 0
+vdq6 dq6 0 dc 0
+vdq5 dq5 0 dc 0
+vdq4 dq4 0 dc 0
+vdq3 dq3 0 dc 0
+vdq2 dq2 0 dc 0
+vdq1 dq1 0 dc 0
+vdq0 dq0 0 dc 0
 
 * The limits of the rows phase_rms and gain_rms. The deck uses them only to stop after the
-* first amplitude code that misses one, since no later code counts towards the control
-* range. The post script reads the limits file itself and refuses a run that stopped early
-* at a code that meets both.
+* first amplitude code that misses one, since no later code counts towards the control range.
+* The post script reads the limits file itself and refuses a run that stopped at a code that
+* meets both.
 .param phase_limit_deg = 6
 .param gain_limit_db = 1
 .csparam phase_limit = {phase_limit_deg}
 .csparam gain_limit = {gain_limit_db}
 
-* KLU gave the same gains and currents to nine digits as the default solver on the
-* extracted cell, in a tenth of the time. With the default reltol the operating point of
-* some states failed outright at 125 C and in some mismatch samples; 1e-4 converged at all
-* the points tried.
+* A first guess at the bias nodes. From the default guess of 0 V every DAC source starts off,
+* the nodes between the open switches and the sources float, the matrix is singular and ngspice
+* falls back to gmin stepping, which took ten times the iterations of a state on the extracted
+* cell. A nodeset only starts the search; the operating point is the circuit's own.
+.nodeset v(xdut.vref)=0.57 v(xdut.vb)=1.57 v(xdut.vlogic)=0.88
+
+* The ac analysis keeps the operating point that it solves first, and the supply current is
+* read from it, so each state costs one operating point.
+.option keepopinfo
+
+* KLU gave the same gains and currents to nine digits as the default solver on the extracted
+* cell, in a tenth of the time. With the default reltol the operating point of some states
+* failed outright at 125 C and in some mismatch samples; 1e-4 converged at all the points tried.
 .option klu reltol=1e-4
 
 .control
-* supply current of every state, each point starting from the one before
-dc vstate 0 255 1
-* the current of each control source counts whichever way it flows, so that a pin that
-* sinks current can't lower the figure
-let fed = abs(i(esi)) + abs(i(esq))
-let fed = fed + abs(i(edi6)) + abs(i(edi5)) + abs(i(edi4)) + abs(i(edi3)) + abs(i(edi2)) + abs(i(edi1)) + abs(i(edi0))
-let fed = fed + abs(i(edq6)) + abs(i(edq5)) + abs(i(edq4)) + abs(i(edq3)) + abs(i(edq2)) + abs(i(edq1)) + abs(i(edq0))
-let supply_ma = 1000 * (fed - i(vdd))
-set wr_vecnames
-set wr_singlescale
-set numdgt = 12
-wrdata supply.dat supply_ma
-destroy all
-
-* gain at 60 GHz, one amplitude code of 16 phase states at a time
+.include ../cells/vector_modulator_states.inc
+* The first vector of a new plot is its scale, which wrdata writes as the first column.
 setplot new
 set results = $curplot
+let state = vector(256)
 let gain_real = vector(256)
 let gain_imag = vector(256)
+let supply_ma = vector(256)
 let code_real = vector(16)
 let code_imag = vector(16)
 let steps = 22.5 * vector(16)
@@ -89,14 +84,39 @@ let missed = 0
 while count < 256 & missed = 0
   let phase_state = 0
   while phase_state < 16
-    alter vstate = count
+    alter vsi = logic * state_sign_i[count]
+    alter vsq = logic * state_sign_q[count]
+    let code = state_code_i[count]
+    alter vdi6 = logic * (floor(code / 64) - 2 * floor(code / 128))
+    alter vdi5 = logic * (floor(code / 32) - 2 * floor(code / 64))
+    alter vdi4 = logic * (floor(code / 16) - 2 * floor(code / 32))
+    alter vdi3 = logic * (floor(code / 8) - 2 * floor(code / 16))
+    alter vdi2 = logic * (floor(code / 4) - 2 * floor(code / 8))
+    alter vdi1 = logic * (floor(code / 2) - 2 * floor(code / 4))
+    alter vdi0 = logic * (code - 2 * floor(code / 2))
+    let code = state_code_q[count]
+    alter vdq6 = logic * (floor(code / 64) - 2 * floor(code / 128))
+    alter vdq5 = logic * (floor(code / 32) - 2 * floor(code / 64))
+    alter vdq4 = logic * (floor(code / 16) - 2 * floor(code / 32))
+    alter vdq3 = logic * (floor(code / 8) - 2 * floor(code / 16))
+    alter vdq2 = logic * (floor(code / 4) - 2 * floor(code / 8))
+    alter vdq1 = logic * (floor(code / 2) - 2 * floor(code / 4))
+    alter vdq0 = logic * (code - 2 * floor(code / 2))
     ac lin 1 60g 60g
     set gain_plot = $curplot
     let gain = (v(outp) - v(outn)) / (v(inip) - v(inin))
     let {$results}.gain_real[{$results}.count] = real(gain)
     let {$results}.gain_imag[{$results}.count] = imag(gain)
-    setplot $results
+    * supply current, with the current of each control source whichever way it flows, so
+    * that a pin that sinks current can't lower the figure
+    setplot previous
+    let fed = abs(i(vsi)) + abs(i(vsq))
+    let fed = fed + abs(i(vdi6)) + abs(i(vdi5)) + abs(i(vdi4)) + abs(i(vdi3)) + abs(i(vdi2)) + abs(i(vdi1)) + abs(i(vdi0))
+    let fed = fed + abs(i(vdq6)) + abs(i(vdq5)) + abs(i(vdq4)) + abs(i(vdq3)) + abs(i(vdq2)) + abs(i(vdq1)) + abs(i(vdq0))
+    let {$results}.supply_ma[{$results}.count] = 1000 * (fed - i(vdd))
+    destroy $curplot
     destroy $gain_plot
+    setplot $results
     let code_real[phase_state] = gain_real[count]
     let code_imag[phase_state] = gain_imag[count]
     let count = count + 1
@@ -112,12 +132,15 @@ while count < 256 & missed = 0
     let missed = 1
   end
 end
-* The first vector of a new plot is its scale, which wrdata writes as the first column.
 setplot new
 let state = vector({$results}.count)
 let gain_real = {$results}.gain_real[0,{$results}.count - 1]
 let gain_imag = {$results}.gain_imag[0,{$results}.count - 1]
-wrdata states.dat gain_real gain_imag
+let supply_ma = {$results}.supply_ma[0,{$results}.count - 1]
+set wr_vecnames
+set wr_singlescale
+set numdgt = 12
+wrdata states.dat gain_real gain_imag supply_ma
 .endc
 
 .end

@@ -8,10 +8,8 @@ from pathlib import Path
 PHASE_STATES = 16
 AMPLITUDE_CODES = 16
 PHASE_STEP_DEG = 22.5
-COLUMNS = ("state", "gain_real", "gain_imag")
+COLUMNS = ("state", "gain_real", "gain_imag", "supply_ma")
 DATA = "states.dat"
-SUPPLY_COLUMNS = ("v-sweep", "supply_ma")
-SUPPLY_DATA = "supply.dat"
 BAND_COLUMNS = ("frequency", "state", "gain_real", "gain_imag")
 BAND_DATA = "band.dat"
 BAND_FREQUENCIES_GHZ = (57, 60, 63, 66)
@@ -46,25 +44,21 @@ def _rows(path, columns):
 
 
 def read(path):
-    """The complex gains of the states that the bench ran, in state order: whole amplitude codes from code 0."""
+    """The complex gains and supply currents in mA of the states that the bench ran, in state order.
+
+    The bench runs whole amplitude codes from code 0 and stops after the first code that misses
+    a limit, so the file holds 16 to 256 states.
+    """
     rows = _rows(path, COLUMNS)
     if not rows or len(rows) % PHASE_STATES or len(rows) > PHASE_STATES * AMPLITUDE_CODES:
         raise DataError(f"data file {path} holds {len(rows)} states, not whole amplitude codes of {PHASE_STATES} up to "
                         f"{PHASE_STATES * AMPLITUDE_CODES}")
     gains = []
-    for state, (real, imaginary) in enumerate(rows):
+    for state, (real, imaginary, _) in enumerate(rows):
         if real == 0 and imaginary == 0:
             raise DataError(f"data file {path}: state {state} has zero gain, so its phase is undefined")
         gains.append(complex(real, imaginary))
-    return gains
-
-
-def read_supply(path):
-    """The supply current in mA of all 256 states, in state order."""
-    rows = _rows(path, SUPPLY_COLUMNS)
-    if len(rows) != PHASE_STATES * AMPLITUDE_CODES:
-        raise DataError(f"data file {path} holds {len(rows)} states, not {PHASE_STATES * AMPLITUDE_CODES}")
-    return [row[0] for row in rows]
+    return gains, [row[2] for row in rows]
 
 
 def read_band(path):
@@ -180,6 +174,8 @@ def control_range_db(codes, phase_limit_deg, gain_limit_db):
 
 
 def supply_ma(currents):
+    """The largest current of the states run. They always include the 16 states of code 0, and every
+    state of a lower amplitude has DAC codes no larger at its phase, so it draws less."""
     return max(currents)
 
 
@@ -188,7 +184,7 @@ def phase_rms_max_deg(bands):
 
 
 def states_figures(folder):
-    gains, currents = read(folder / DATA), read_supply(folder / SUPPLY_DATA)
+    gains, currents = read(folder / DATA)
     phase_limit_deg, gain_limit_db = limits()
     codes = by_code(gains)
     return [("phase_rms_deg", phase_rms_deg(codes[0])),

@@ -63,34 +63,61 @@ def test_sizes_without_a_section_write_no_layout(tmp_path):
     assert not target.exists()
 
 
-@pytest.fixture(scope="session")
-def dac():
-    design = circuit.build(sizes.load(SIZES))
+def segmented(design, segment):
+    """The design with its source fingers made segments of segment units from that bit up."""
+    for device in design.devices:
+        if "_source_" in device.name:
+            device.parameters["ng"] = max(1, 2 ** int(device.name.rsplit("_", 1)[1]) // segment)
+    return design
+
+
+@pytest.fixture(scope="session", params=[1, 8], ids=["unit sources", "segment sources"])
+def dac(request):
+    table = sizes.load(SIZES)
+    design = segmented(circuit.build(table), request.param)
     devices = {device.name: device for device in design.devices}
-    return layout.dac_part("i", devices, layout.currents(sizes.load(SIZES)))
+    return request.param, layout.dac_part("i", devices, layout.currents(table))
 
 
-def test_every_dac_bit_is_symmetric_about_the_array_centre(dac):
-    xs = sorted({x for x, _, _ in dac.units})
-    ys = sorted({y for _, y, _ in dac.units})
+def test_every_dac_bit_is_centred_on_the_array(dac):
+    segment, part = dac
+    xs = sorted({x for x, _, _ in part.units})
+    ys = sorted({y for _, y, _ in part.units})
     centre = ((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
     bits = {}
-    for x, y, bit in dac.units:
+    for x, y, bit in part.units:
         if bit is not None:
             bits.setdefault(bit, []).append((round(x - centre[0], 3), round(y - centre[1], 3)))
     assert sorted(bits) == list(range(7))
+    small = segment.bit_length() - 1
     for bit, places in bits.items():
-        assert len(places) == 2**bit
-        assert sorted(places) == sorted((-x, -y) for x, y in places), f"bit {bit} is not point-symmetric"
+        assert len(places) == max(1, 2**bit // segment)
+        if bit >= small:
+            assert sorted(places) == sorted((-x, -y) for x, y in places), f"bit {bit} is not point-symmetric"
+        else:
+            assert places[0][1] == 0, f"bit {bit} is off the centre line"
+    # the single fingers below a segment sit beside the centre with their joint centroid on it
+    assert sum(2**bit * bits[bit][0][0] for bit in range(small)) == pytest.approx(0, abs=1e-6)
 
 
-def test_dummies_ring_the_array(dac):
-    xs = sorted({x for x, _, _ in dac.units})
-    ys = sorted({y for _, y, _ in dac.units})
-    assert len(dac.units) == len(xs) * len(ys)
-    for x, y, bit in dac.units:
-        if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1]):
-            assert bit is None, f"unit of bit {bit} on the edge of the array"
+def test_dummies_end_every_row(dac):
+    _, part = dac
+    rows = {}
+    for x, y, bit in part.units:
+        rows.setdefault(y, []).append((x, bit))
+    assert len({len(row) for row in rows.values()}) == 1
+    for row in rows.values():
+        row.sort()
+        assert row[0][1] is None and row[-1][1] is None, "a row does not end in dummies"
+
+
+def test_dac_fingers_off_the_segments_fail():
+    table = sizes.load(SIZES)
+    design = circuit.build(table)
+    devices = {device.name: device for device in design.devices}
+    devices["mi_source_5"].parameters["ng"] = 3
+    with pytest.raises(IlisizeError, match="mi_source_5"):
+        layout.dac_devices("i", devices)
 
 
 @pytest.mark.parametrize("bits, rows, columns", [(1, 1, 1), (3, 1, 7), (5, 3, 11), (7, 5, 27), (8, 9, 29)])
@@ -103,11 +130,49 @@ def test_centroid_pattern_fills_each_bit_once(bits, rows, columns):
         assert {(rows - 1 - row, columns - 1 - column) for row, column in slots} == set(slots)
 
 
+def test_centroid_pattern_leaves_the_reserved_slots():
+    reserved = {(0, 7), (0, 8), (0, 10), (0, 11)}
+    pattern = layout.centroid_pattern(4, 1, 19, reserved)
+    assert not reserved & set(pattern)
+    assert len(pattern) == 15
+    assert {(0, 18 - column): bit for (_, column), bit in pattern.items()} == pattern
+
+
 def test_centroid_pattern_refuses_an_even_or_small_array():
     with pytest.raises(IlisizeError):
         layout.centroid_pattern(3, 2, 5)
     with pytest.raises(IlisizeError):
         layout.centroid_pattern(7, 3, 41)
+    with pytest.raises(IlisizeError, match="point-symmetric"):
+        layout.centroid_pattern(3, 1, 9, {(0, 3)})
+
+
+@pytest.mark.parametrize("small", [1, 2, 3, 4])
+def test_small_sources_take_symmetric_places_beside_the_centre(small):
+    places, left_over = layout.small_places(small)
+    taken = sorted(list(places.values()) + left_over)
+    assert taken == sorted(-offset for offset in taken) and 0 not in taken
+    assert abs(places[small - 1]) == 1
+
+
+@pytest.mark.parametrize("current", [0.5, 0.3])
+def test_finger_strips_carry_their_current(current):
+    limit = layout.current_limits()[layout.METAL1]
+    shapes = layout.finger_metal(current, 16.0, (9.0, 9.7), 0.07, 1.11)
+    sources = [box for _, box in shapes if box[0] == 0.07]
+    drains = [box for _, box in shapes if box[2] == 1.11]
+    for box in sources:
+        assert (box[2] - box[0]) * limit >= current * (16.0 - box[1]) / 16.0 - 1e-9
+    for box in drains:
+        if box[3] <= 9.0:
+            assert (box[2] - box[0]) * limit >= current * box[3] / 16.0 - 1e-9
+        elif box[1] >= 9.7:
+            assert (box[2] - box[0]) * limit >= current * (16.0 - box[1]) / 16.0 - 1e-9
+
+
+def test_a_finger_without_room_for_its_current_fails():
+    with pytest.raises(IlisizeError, match="no room"):
+        layout.finger_metal(2.0, 16.0, (9.0, 9.7), 0.07, 1.11)
 
 
 def test_branches_never_carry_more_than_their_wires(tmp_path):
@@ -146,10 +211,11 @@ def test_tech_lef_without_a_current_limit_fails(tmp_path, monkeypatch, text):
 
 
 def test_dac_bars_carry_their_currents(dac):
+    _, part = dac
     limits = layout.current_limits()
     flows = layout.currents(sizes.load(SIZES))
-    tail = [box for pin, _, box, _ in dac.claims if pin == "tail"]
-    straps = [box for pin, _, box, _ in dac.claims if pin == "vss"]
+    tail = [box for pin, _, box, _ in part.claims if pin == "tail"]
+    straps = [box for pin, _, box, _ in part.claims if pin == "vss"]
     assert len(tail) == 1 and (tail[0][3] - tail[0][1]) * limits[layout.METAL3] >= flows.tail("i")
     assert sum(box[2] - box[0] for box in straps) * limits[layout.METAL3] >= flows.tail("i")
 

@@ -64,16 +64,11 @@ def test_hand_calculation_of_state_zero():
 
 
 def test_gains_of_every_state_match_the_hand_calculation(result, states):
-    gains = post.read(result.folder / "states.dat")
+    gains, currents = post.read(result.folder / "states.dat")
     # the stand-in meets both limits down to code 12, and the bench stops after code 13
     assert len(gains) == 14 * 16
-    for state, (gain, controls) in enumerate(zip(gains, states)):
+    for state, (gain, current, controls) in enumerate(zip(gains, currents, states)):
         assert gain == pytest.approx(expected_gain(*controls), rel=1e-4), f"state {state}"
-
-
-def test_supply_of_every_state_matches_the_hand_calculation(result, states):
-    currents = post.read_supply(result.folder / "supply.dat")
-    for state, (current, controls) in enumerate(zip(currents, states)):
         assert current == pytest.approx(expected_supply_ma(*controls), abs=1e-4), f"state {state}"
 
 

@@ -37,20 +37,14 @@ def ideal_codes():
     return [ideal(level_db=-2 * code) for code in range(16)]
 
 
-def data_text(gains):
-    lines = [" state gain_real gain_imag"]
-    lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e}" for state, gain in enumerate(gains)]
-    return "\n".join(lines) + "\n"
-
-
-def supply_text(currents):
-    lines = [" v-sweep supply_ma"] + [f" {state:.12e} {current:.12e}" for state, current in enumerate(currents)]
+def data_text(gains, currents):
+    lines = [" state gain_real gain_imag supply_ma"]
+    lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e} {current:.12e}" for state, (gain, current) in enumerate(zip(gains, currents))]
     return "\n".join(lines) + "\n"
 
 
 def write(folder, gains, currents):
-    (folder / "states.dat").write_text(data_text(gains))
-    (folder / "supply.dat").write_text(supply_text(currents))
+    (folder / "states.dat").write_text(data_text(gains, currents))
 
 
 def run_script(folder):
@@ -159,7 +153,7 @@ def test_script_prints_the_figures(tmp_path):
 def test_script_reads_a_run_that_stopped_early(tmp_path):
     codes = ideal_codes()
     codes[3] = with_gain_rms(1.01, level_db=-6)
-    write(tmp_path, [gain for gains in codes[:4] for gain in gains], [10.0] * 256)
+    write(tmp_path, [gain for gains in codes[:4] for gain in gains], [10.0] * 64)
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "control_range_db = 4.0000" in done.stdout
@@ -173,7 +167,7 @@ def cut(text):
 
 def not_a_number(text):
     lines = text.splitlines(keepends=True)
-    lines[40] = " ".join(lines[40].split()[:2] + ["nan"]) + "\n"
+    lines[40] = " ".join(lines[40].split()[:2] + ["nan", "10.0"]) + "\n"
     return "".join(lines)
 
 
@@ -197,8 +191,7 @@ def out_of_order(text):
     (lambda text: text.replace("gain_imag", "gain_phase"), "does not start with the header"),
 ])
 def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
-    text = data_text([gain for codes in ideal_codes() for gain in codes])
-    (tmp_path / "supply.dat").write_text(supply_text([10.0] * 256))
+    text = data_text([gain for codes in ideal_codes() for gain in codes], [10.0] * 256)
     if change:
         (tmp_path / "states.dat").write_text(change(text))
     done = run_script(tmp_path)
@@ -208,21 +201,6 @@ def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
     assert len(message) == 1
     assert cause in message[0]
     assert not message[0].lower().startswith("error")
-
-
-@pytest.mark.parametrize("change, cause", [
-    (None, "supply.dat can't be read"),
-    (lambda text: "".join(text.splitlines(keepends=True)[:100]), "holds 99 states, not 256"),
-    (lambda text: text.replace("supply_ma", "supply"), "does not start with the header"),
-    (lambda text: text.replace("1.000000000000e+01", "ten", 1), "line 2 is not state 0"),
-])
-def test_bad_supply_file_fails_with_its_cause(tmp_path, change, cause):
-    (tmp_path / "states.dat").write_text(data_text([gain for codes in ideal_codes() for gain in codes]))
-    if change:
-        (tmp_path / "supply.dat").write_text(change(supply_text([10.0] * 256)))
-    done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert cause in done.stderr
 
 
 def test_zero_gain_fails(tmp_path):

@@ -54,17 +54,9 @@ def test_missing_table_fails(tmp_path):
         table.read(tmp_path / "absent.csv")
 
 
-def test_source_form_matches_the_table():
-    rows = table.rounded(7)
-    text = table.sources_text(rows).replace("\n+ , ", ", ")
-    tables = {}
-    for line in text.splitlines()[1:]:
-        name = line.split()[1]
-        pairs = line[line.index("v(state_index),") + len("v(state_index),"):].rstrip(")").split(",")
-        values = [int(value) for value in pairs[1::2]]
-        assert [int(index) for index in pairs[0::2]] == list(range(256))
-        tables[name] = values
-    assert tables["state_sign_q"] == [row[5] for row in rows]
-    # state 1 has I code 117 = 1110101 in binary
-    assert [tables[f"state_di{bit}"][1] for bit in range(7)] == [1, 0, 1, 0, 1, 1, 1]
-    assert all(sum(tables[f"state_dq{bit}"][state] << bit for bit in range(7)) == rows[state][6] for state in range(256))
+def test_no_state_has_a_larger_code_than_code_zero_at_its_phase():
+    # the states bench reads the supply figure at the states it runs, which always include code 0
+    rows = {(row[1], row[2]): row for row in table.rounded(7)}
+    for (phase_state, amplitude_code), row in rows.items():
+        top = rows[(phase_state, 0)]
+        assert row[4] <= top[4] and row[6] <= top[6]
