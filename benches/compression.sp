@@ -2,8 +2,9 @@ compression bench of vector_modulator
 
 xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 vector_modulator
 
-* solver, tolerance and first guess at the bias nodes as in the states bench
-.option klu reltol=1e-4
+* solver and first guess at the bias nodes as in the states bench; its tighter reltol made the
+* transient fail with a time step too small on the extracted cell
+.option klu
 .nodeset v(xdut.vref)=0.57 v(xdut.vb)=1.57 v(xdut.vlogic)=0.88
 
 * supply
@@ -60,15 +61,17 @@ foreach index 6 5 4 3 2 1 0
   let level = logic * bit(state_code_q[0], weight)
   alter vdq{$index} = level
 end
-* 32 points per carrier period, 10 periods kept after 10 periods of settling
+* 32 points per carrier period, 6 periods kept after 6 periods of settling
 let period = 1 / 60g
 let time_step = period / 32
-let start = 10 * period
-let stop = 20 * period
+let start = 6 * period
+let stop = 12 * period
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12
-foreach power_dbm -40 -35 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4
+* Each level costs about half a minute on the extracted cell, so the steps are dense only
+* around the compression point and the lowest two give the small-signal gain.
+foreach power_dbm -40 -30 -18 -15 -13 -12 -11 -10 -9 -7 -5
   * The differential I amplitude gives the power into 100 ohm, and each input pin carries half of it.
   let amplitude = sqrt(2 * 100 * 1m * 10 ^ ($power_dbm / 10)) / 2
   alter @vinip[sin] = [ 0 $&amplitude 60g 0 0 0 ]
