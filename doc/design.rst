@@ -59,15 +59,15 @@ The cell is generated from sizes/vector_modulator.toml. ilisize/circuit.py turns
    * - bias
      - an rppd divider from VDD giving VB (input bases, cascode gates) and VLOGIC (threshold of the sign driver)
    * - sign driver, per VGA
-     - an lv nmos pair steering 101 uA, thick-oxide sg13_hv_nmos cascodes, 4.25 kOhm rppd loads and npn13G2 followers with 44.3 kOhm rppd pull-downs
+     - an lv nmos pair of 10 um by 0.13 um steering 101 uA, thick-oxide sg13_hv_nmos cascodes of 6 um by 0.45 um with keepers, 4.25 kOhm rppd loads and npn13G2 followers with 44.3 kOhm rppd pull-downs
    * - loads
      - two rppd resistors of 121 Ohm
    * - decoupling
      - five cap_cmim of 20 um square on VDD and one of 10 um square on each of VREF, VB and VLOGIC
 
-The keeper is a long lv nmos that holds about 1 uA in each tail. Without it, a tail at code 0 floats up towards VB and the open DAC switches see more than their rated voltage.
+The keeper is a long lv nmos that holds about 1 uA in each tail. Without it, a tail at code 0 floats up towards VB and the open DAC switches see more than their rated voltage. The sign driver has the same keepers on the sources of its cascodes, which would otherwise be held only by leakage on the side that carries no current. Without them the operating point of the states bench failed to converge at some states at 125 C.
 
-The sign driver keeps every lv device under 1.2 V. Its lv pair switches between the logic input and VLOGIC, about 0.9 V, so a 1.2 V logic 1 takes all the current and a logic 0 leaves it to the other side. The hv cascodes, with their gates on VB, take the drain voltage up to the loads at VDD. The followers shift the drive nodes down by one VBE to the quad bases. The followers see at most about 1.3 V from collector to emitter, under the 1.6 V rating of npn13G2.
+The sign driver keeps every lv device under 1.2 V. Its lv pair switches between the logic input and VLOGIC, about 0.9 V, so a 1.2 V logic 1 takes all the current and a logic 0 leaves it to the other side. The hv cascodes, with their gates on VB, take the drain voltage up to the loads at VDD. They are 6 um wide so that their sources sit high enough to leave the conducting lv device out of deep triode. With 2 um cascodes the side that VLOGIC drives still took part of the current when SI was high, and the quad drive fell to 0.25 V in one direction against 0.38 V in the other, in a sweep of the cascode width on the schematic at tt through the project's runner. The followers shift the drive nodes down by one VBE to the quad bases, and see at most about 1.3 V from collector to emitter, under the 1.6 V rating of npn13G2.
 
 First sizes
 -----------
@@ -147,3 +147,41 @@ Supply current
      - 11.1 mA
 
 Both stay well under the 15 mA of the specification.
+
+Layout
+------
+
+``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, five rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
+
+Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. The switch fingers stay one unit wide because a wider finger would carry more current than the 0.16 um Metal1 strips of the kit PCell take.
+
+Benches
+-------
+
+All benches drive the cell as the measurement conditions of the specification say, with ideal sources and the 50 Ohm and 20 fF loads behind DC blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+   * - benches/states.sp
+     - one operating point and one AC point at 60 GHz a state, amplitude code by amplitude code, stopping after the first code that misses the phase_rms or gain_rms limit
+     - phase_rms_deg, gain_rms_db, peak_gain_db, control_range_db, supply_ma
+   * - benches/band.sp
+     - the 16 phase states of code 0 at 57, 60, 63 and 66 GHz
+     - phase_rms_max_deg
+   * - benches/transition.sp
+     - transients at 60 GHz across the control steps from state 0 to 8 and 0 to 4
+     - settle_ns
+   * - benches/compression.sp
+     - transients of state 0 at eleven drive levels from -40 to -5 dBm
+     - ip1db_dbm
+   * - benches/stack.sp
+     - the operating point of the 45 degree state at full scale, for the hand calculation
+     - node voltages and supply current
+
+No state after the first code that misses a limit counts towards the control range, so the states bench stops there. The supply figure is the largest current of the states it runs. Those always include the 16 states of code 0, and every other state has DAC codes no larger at its phase (tests/test_table.py checks this of the table), so no state that it leaves out draws more.
+
+Three solver settings keep the extracted cell inside the time of CI. KLU gave the same gains to nine digits as the default solver, in a tenth of the time. A nodeset on VREF, VB and VLOGIC starts each operating point with the DAC sources on, where the default guess of 0 V left the nodes between the open switches and the sources floating and sent ngspice into gmin stepping. The states and band benches also tighten reltol to 1e-4, without which some operating points at 125 C failed outright. On the extracted cell at tt, one states run took 62 s, where an earlier form of the bench without the nodeset, which also swept all 256 states in a dc sweep for the supply current, took 586 s (both runs on the same extracted netlist through the project's runner).
