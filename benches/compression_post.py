@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from transition_post import DataError, carrier, samples_per_period
+from transition_post import DataError, carrier, lines_of, samples_per_period
 
 COLUMNS = ("time", "input", "output")
 DATA = "compression.dat"
@@ -16,14 +16,7 @@ SETTLED_DB = 0.05
 def read(path):
     """The time, input and output columns of each drive level, in the order of the sweep."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
-    if not lines:
-        raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != COLUMNS:
-        raise DataError(f"data file {path} does not start with the header {' '.join(COLUMNS)}")
+    lines = lines_of(path, COLUMNS)
     levels = []
     for number, line in enumerate(lines, start=1):
         if tuple(line.split()) == COLUMNS:

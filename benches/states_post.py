@@ -20,7 +20,8 @@ class DataError(Exception):
     pass
 
 
-def _rows(path, columns):
+def _lines(path, columns):
+    """The lines of a data file after its header, which must name the columns."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -30,8 +31,12 @@ def _rows(path, columns):
         raise DataError(f"data file {path} is empty")
     if tuple(lines[0].split()) != columns:
         raise DataError(f"data file {path} does not start with the header {' '.join(columns)}")
+    return lines[1:]
+
+
+def _rows(path, columns):
     rows = []
-    for state, line in enumerate(lines[1:]):
+    for state, line in enumerate(_lines(path, columns)):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
@@ -63,16 +68,7 @@ def read(path):
 
 def read_band(path):
     """The complex gains of the 16 phase states at amplitude code 0, in state order, for each frequency in GHz."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
-    if not lines:
-        raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != BAND_COLUMNS:
-        raise DataError(f"data file {path} does not start with the header {' '.join(BAND_COLUMNS)}")
-    rows = lines[1:]
+    rows = _lines(path, BAND_COLUMNS)
     frequencies = len(BAND_FREQUENCIES_GHZ)
     if len(rows) != PHASE_STATES * frequencies:
         raise DataError(f"data file {path} holds {len(rows)} points, not {PHASE_STATES * frequencies}")

@@ -20,8 +20,8 @@ def data_name(target):
     return f"transition_0_{target}.dat"
 
 
-def read(path):
-    """The time, control and output columns of a data file."""
+def lines_of(path, columns):
+    """The lines of a data file, whose first line must be the header of the columns."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -29,8 +29,14 @@ def read(path):
         raise DataError(f"data file {path} can't be read: {error.strerror}") from None
     if not lines:
         raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != COLUMNS:
-        raise DataError(f"data file {path} does not start with the header {' '.join(COLUMNS)}")
+    if tuple(lines[0].split()) != columns:
+        raise DataError(f"data file {path} does not start with the header {' '.join(columns)}")
+    return lines
+
+
+def read(path):
+    """The time, control and output columns of a data file."""
+    lines = lines_of(path, COLUMNS)
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
