@@ -2,10 +2,9 @@ compression bench of vector_modulator
 
 xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 vector_modulator
 
-* solver and first guess at the bias nodes as in the states bench; its tighter reltol made the
-* transient fail with a time step too small on the extracted cell
+* KLU as in the states bench. Its tighter reltol and its nodeset each made the transient stop
+* with a time step too small on the extracted cell, so neither is used here.
 .option klu
-.nodeset v(xdut.vref)=0.57 v(xdut.vb)=1.57 v(xdut.vlogic)=0.88
 
 * supply
 vdd vdd 0 {vdd}
