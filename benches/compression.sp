@@ -3,8 +3,10 @@ compression bench of vector_modulator
 xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 vector_modulator
 
 * KLU as in the states bench. Its tighter reltol and its nodeset each made the transient stop
-* with a time step too small on the extracted cell, so neither is used here.
-.option klu
+* with a time step too small on the extracted cell, so neither is used here. With the
+* trapezoidal rule the first steps still stopped so at some corners; Gear integration ran them
+* and gave the same ip1db within 0.02 dB and the same settle time.
+.option klu method=gear
 
 * supply
 vdd vdd 0 {vdd}
