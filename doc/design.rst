@@ -185,3 +185,103 @@ All benches drive the cell as the measurement conditions of the specification sa
 No state after the first code that misses a limit counts towards the control range, so the states bench stops there. The supply figure is the largest current of the states it runs. Those always include the 16 states of code 0, and every other state has DAC codes no larger at its phase (tests/test_table.py checks this of the table), so no state that it leaves out draws more.
 
 Three solver settings keep the extracted cell inside the time of CI. KLU gave the same gains to nine digits as the default solver, in a tenth of the time. A nodeset on VREF, VB and VLOGIC starts each operating point with the DAC sources on, where the default guess of 0 V left the nodes between the open switches and the sources floating and sent ngspice into gmin stepping. The states and band benches also tighten reltol to 1e-4, without which some operating points at 125 C failed outright. On the extracted cell at tt, one states run took 62 s, where an earlier form of the bench without the nodeset, which also swept all 256 states in a dc sweep for the supply current, took 586 s (both runs on the same extracted netlist through the project's runner).
+
+Sign-off
+--------
+
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit afa406d, with an empty HOME on 8 cores, whose last line was SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - status
+   * - phase_rms
+     - at most 6 deg
+     - 6.03 deg
+     - tt sample 20
+     - missed in 1 of 30 samples
+   * - gain_rms
+     - at most 1 dB
+     - 0.72 dB
+     - tt sample 30
+     - met
+   * - peak_gain
+     - at least -3 dB
+     - 1.68 dB
+     - hbt_wcs_res_wcs
+     - met
+   * - control_range
+     - at least 20 dB
+     - 0 dB
+     - tt sample 20
+     - missed, at most 12.1 dB
+   * - supply_current
+     - at most 15 mA
+     - 11.0 mA
+     - hbt_bcs_res_bcs
+     - met
+   * - core_area
+     - at most 20000 um2
+     - 16175 um2
+     - drawn cell
+     - met
+   * - sign_logic_levels
+     - at least -3 dB
+     - 1.51 dB
+     - hbt_wcs_res_wcs, logic at 1.08 V
+     - met
+   * - transition (stretch)
+     - at most 15 ns
+     - not measured
+     - hbt_bcs_res_bcs
+     - the transient stopped with a time step too small at one corner
+   * - ip1db (stretch)
+     - at least -15 dBm
+     - -13.5 dBm
+     - hbt_bcs_res_wcs
+     - met
+   * - phase_rms at -40 and 125 C (stretch)
+     - at most 6 deg
+     - 7.40 deg
+     - hbt_wcs_res_bcs at -40 C
+     - missed at 4 of 10 points
+   * - band (stretch)
+     - at most 6 deg
+     - 6.19 deg
+     - hbt_wcs_res_bcs
+     - missed at 1 of 5 corners
+
+An earlier whole run gave 0.34 ns at hbt_wcs_res_wcs for transition, with a nodeset in the transient benches that then stopped the compression bench at four corners. The transient benches now use Gear integration. Rerun alone, the three decks that had stopped (transition at hbt_bcs_res_bcs, compression at tt and hbt_bcs_res_bcs) ran, with 0.26 ns, -11.9 dBm and -12.7 dBm.
+
+DRC, LVS and extraction pass. The faults tail_shrunk and load_resistor_open are caught. The fault iq_sense_inverted cannot show a catch while phase_rms misses on the clean design, so it stands in signoff/pending with that row. The sign-off prints the misses of stretch rows as notes and refuses a pending row for them, so they are listed here and not in signoff/pending.
+
+The misses all come from the state table, which is still the first one rounded from a·|cos θ| and a·|sin θ|. The degeneration of each VGA makes its gain grow more slowly than its current, so the 22.5 and 67.5 degree states lean towards their smaller component, and at low amplitude codes the phase of each VGA moves with its current. Both errors are deterministic, and the refined table of the step table is meant to remove them.
+
+CI
+--
+
+.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. The times below come from the run on a clean clone of commit afa406d on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time
+   * - install
+     - 22 s
+   * - netlist and layout
+     - 10 s
+   * - tests
+     - 15 s
+   * - sign-off, DRC, LVS and extraction
+     - 31 s
+   * - sign-off, benches at 5 corners, 30 samples and the stretch rows
+     - 17.7 min
+   * - sign-off, three planted faults
+     - 4.2 min
+   * - whole run
+     - 22.7 min
