@@ -189,7 +189,7 @@ Three solver settings keep the extracted cell inside the time of CI. KLU gave th
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit afa406d, with an empty HOME on 8 cores, whose last line was SIGNOFF OPEN.
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 55c1161, with an empty HOME on 8 cores, whose last line was SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +236,9 @@ Sign-off
      - met
    * - transition (stretch)
      - at most 15 ns
-     - not measured
-     - hbt_bcs_res_bcs
-     - the transient stopped with a time step too small at one corner
+     - 0.34 ns
+     - hbt_wcs_res_wcs
+     - met
    * - ip1db (stretch)
      - at least -15 dBm
      - -13.5 dBm
@@ -255,7 +255,7 @@ Sign-off
      - hbt_wcs_res_bcs
      - missed at 1 of 5 corners
 
-An earlier whole run gave 0.34 ns at hbt_wcs_res_wcs for transition, with a nodeset in the transient benches that then stopped the compression bench at four corners. The transient benches now use Gear integration. Rerun alone, the three decks that had stopped (transition at hbt_bcs_res_bcs, compression at tt and hbt_bcs_res_bcs) ran, with 0.26 ns, -11.9 dBm and -12.7 dBm.
+The transient benches use Gear integration. In the run of commit afa406d, with the trapezoidal rule, the transition bench stopped with a time step too small at hbt_bcs_res_bcs and measured nothing there.
 
 DRC, LVS and extraction pass. The faults tail_shrunk and load_resistor_open are caught. The fault iq_sense_inverted cannot show a catch while phase_rms misses on the clean design, so it stands in signoff/pending with that row. The sign-off prints the misses of stretch rows as notes and refuses a pending row for them, so they are listed here and not in signoff/pending.
 
@@ -264,7 +264,7 @@ The misses all come from the state table, which is still the first one rounded f
 CI
 --
 
-.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. The times below come from the run on a clean clone of commit afa406d on an 8-core machine.
+.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. The times below come from the run on a clean clone of commit 55c1161 on an 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -272,16 +272,16 @@ CI
    * - part
      - time
    * - install
-     - 22 s
+     - 27 s
    * - netlist and layout
      - 10 s
    * - tests
-     - 15 s
+     - 18 s
    * - sign-off, DRC, LVS and extraction
-     - 31 s
+     - 29 s
    * - sign-off, benches at 5 corners, 30 samples and the stretch rows
-     - 17.7 min
+     - 17.0 min
    * - sign-off, three planted faults
-     - 4.2 min
+     - 3.9 min
    * - whole run
-     - 22.7 min
+     - 21.8 min
