@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from transition_post import DataError, carrier, lines_of, samples_per_period
+from data_file import DataError, finite_numbers, lines_of
+from transition_post import carrier, samples_per_period
 
 COLUMNS = ("time", "input", "output")
 DATA = "compression.dat"
@@ -22,11 +23,8 @@ def read(path):
         if tuple(line.split()) == COLUMNS:
             levels.append([])
             continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
+        values = finite_numbers(line, len(COLUMNS))
+        if values is None:
             raise DataError(f"data file {path}: line {number} is not {len(COLUMNS)} finite numbers: {line.strip()!r}")
         levels[-1].append(values)
     for index, rows in enumerate(levels):

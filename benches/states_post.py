@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from data_file import DataError, finite_numbers, lines_of
+
 PHASE_STATES = 16
 AMPLITUDE_CODES = 16
 PHASE_STEP_DEG = 22.5
@@ -16,32 +18,11 @@ BAND_FREQUENCIES_GHZ = (57, 60, 63, 66)
 LIMITS = Path("signoff/vector_modulator.limits.toml")
 
 
-class DataError(Exception):
-    pass
-
-
-def _lines(path, columns):
-    """The lines of a data file after its header, which must name the columns."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
-    if not lines:
-        raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != columns:
-        raise DataError(f"data file {path} does not start with the header {' '.join(columns)}")
-    return lines[1:]
-
-
 def _rows(path, columns):
     rows = []
-    for state, line in enumerate(_lines(path, columns)):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(columns) or not all(map(math.isfinite, values)) or values[0] != state:
+    for state, line in enumerate(lines_of(path, columns)[1:]):
+        values = finite_numbers(line, len(columns))
+        if values is None or values[0] != state:
             raise DataError(f"data file {path}: line {state + 2} is not state {state} and {len(columns) - 1} finite numbers: "
                             f"{line.strip()!r}")
         rows.append(values[1:])
@@ -68,7 +49,7 @@ def read(path):
 
 def read_band(path):
     """The complex gains of the 16 phase states at amplitude code 0, in state order, for each frequency in GHz."""
-    rows = _lines(path, BAND_COLUMNS)
+    rows = lines_of(path, BAND_COLUMNS)[1:]
     frequencies = len(BAND_FREQUENCIES_GHZ)
     if len(rows) != PHASE_STATES * frequencies:
         raise DataError(f"data file {path} holds {len(rows)} points, not {PHASE_STATES * frequencies}")
@@ -76,12 +57,8 @@ def read_band(path):
     for row, line in enumerate(rows):
         state, point = divmod(row, frequencies)
         frequency = BAND_FREQUENCIES_GHZ[point]
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if (len(values) != len(BAND_COLUMNS) or not all(map(math.isfinite, values))
-                or not math.isclose(values[0], frequency * 1e9, rel_tol=1e-9) or values[1] != state):
+        values = finite_numbers(line, len(BAND_COLUMNS))
+        if (values is None or not math.isclose(values[0], frequency * 1e9, rel_tol=1e-9) or values[1] != state):
             raise DataError(f"data file {path}: line {row + 2} is not {frequency} GHz, state {state} and two finite numbers: "
                             f"{line.strip()!r}")
         gain = complex(values[2], values[3])

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from data_file import DataError, finite_numbers, lines_of
+
 CARRIER_HZ = 60e9
 COLUMNS = ("time", "control", "output")
 TARGETS = (8, 4)
@@ -12,26 +14,8 @@ GAIN_LIMIT_DB = 1.0
 FINAL_PERIODS = 10
 
 
-class DataError(Exception):
-    pass
-
-
 def data_name(target):
     return f"transition_0_{target}.dat"
-
-
-def lines_of(path, columns):
-    """The lines of a data file, whose first line must be the header of the columns."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"data file {path} can't be read: {error.strerror}") from None
-    if not lines:
-        raise DataError(f"data file {path} is empty")
-    if tuple(lines[0].split()) != columns:
-        raise DataError(f"data file {path} does not start with the header {' '.join(columns)}")
-    return lines
 
 
 def read(path):
@@ -39,11 +23,8 @@ def read(path):
     lines = lines_of(path, COLUMNS)
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
+        values = finite_numbers(line, len(COLUMNS))
+        if values is None:
             raise DataError(f"data file {path}: line {number} is not {len(COLUMNS)} finite numbers: {line.strip()!r}")
         rows.append(values)
     return [list(column) for column in zip(*rows)] if rows else [[] for _ in COLUMNS]

@@ -1,9 +1,12 @@
 import os
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# the post scripts import their shared reader from their own folder, as when signoff runs them
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 @pytest.fixture(autouse=True)

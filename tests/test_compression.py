@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from post_scripts import assert_fails_with
+
 from ilisize import kit, runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,12 +171,7 @@ def test_bad_data_file_fails_with_its_cause(folder, change, cause):
     if change:
         (folder / "compression.dat").write_text(change(text))
     done = run_script(folder)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    message = done.stderr.splitlines()
-    assert len(message) == 1
-    assert cause in message[0]
-    assert not message[0].lower().startswith("error")
+    assert_fails_with(done, cause)
 
 
 def test_stand_in_compresses_as_its_cubic():

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from post_scripts import assert_fails_with
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/states_post.py"
 
@@ -195,12 +197,7 @@ def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
     if change:
         (tmp_path / "states.dat").write_text(change(text))
     done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    message = done.stderr.splitlines()
-    assert len(message) == 1
-    assert cause in message[0]
-    assert not message[0].lower().startswith("error")
+    assert_fails_with(done, cause)
 
 
 def test_zero_gain_fails(tmp_path):
