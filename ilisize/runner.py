@@ -103,6 +103,11 @@ def run(job, root=RUNS):
 
 def run_all(jobs, workers=None, root=RUNS):
     """Runs jobs side by side, one single-threaded ngspice each. Every failure is reported, none is dropped."""
+    names = [job.name for job in jobs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise IlisizeError(f"more than one job is named {', '.join(repeated)}; each job needs a folder of its own, "
+                           "so none was run")
     workers = workers or os.cpu_count() or 1
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -52,3 +52,10 @@ def test_corner_sections_follow_the_corner():
     text = kit.header(kit.corners()["hbt_wcs_res_bcs"], seed=3)
     assert "hbt_wcs_mismatch" in text and "res_bcs_mismatch" in text and "mos_ss_mismatch" in text
     assert ".option seed=3" in text
+
+
+def test_jobs_named_alike_are_refused_before_any_runs(tmp_path):
+    jobs = [job("first", "divider.sp"), job("twice", "divider.sp"), job("twice", "broken.sp")]
+    with pytest.raises(IlisizeError, match="twice"):
+        runner.run_all(jobs, workers=2, root=tmp_path)
+    assert list(tmp_path.iterdir()) == []
