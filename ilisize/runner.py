@@ -117,6 +117,8 @@ def run_all(jobs, workers=None, root=RUNS):
                 results[futures[future].name] = future.result()
             except IlisizeError as error:
                 failures.append(str(error))
+            except Exception as error:
+                failures.append(f"job {futures[future].name}: {type(error).__name__}: {error}")
     if failures:
         raise IlisizeError(f"{len(failures)} of {len(jobs)} jobs failed: " + "; ".join(sorted(failures)))
     return [results[job.name] for job in jobs]

@@ -59,3 +59,11 @@ def test_jobs_named_alike_are_refused_before_any_runs(tmp_path):
     with pytest.raises(IlisizeError, match="twice"):
         runner.run_all(jobs, workers=2, root=tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_deck_beside_a_broken_one_reports_both(tmp_path):
+    jobs = [job("good", "divider.sp"), job("missing", "runner_no_such_deck.sp"), job("broken", "broken.sp")]
+    with pytest.raises(IlisizeError, match="2 of 3 jobs failed") as failure:
+        runner.run_all(jobs, workers=2, root=tmp_path)
+    assert "job missing" in str(failure.value) and "runner_no_such_deck.sp" in str(failure.value)
+    assert "job broken failed" in str(failure.value)
