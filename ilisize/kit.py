@@ -52,9 +52,13 @@ def corners(limits=LIMITS):
 
 def header(corner, seed=None):
     """The model sections of a corner; a seed draws one mismatch sample, as the sign-off does."""
+    # ngspice 45 reads the seed with atoi: it skips 0, negative seeds and 2**31 to 2**32 - 1 with only a warning and
+    # runs them at seed 1, and wraps larger seeds onto smaller ones. Such a seed is refused rather than changed.
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or not 1 <= seed <= 2**31 - 1):
+        raise IlisizeError(f"seed {seed!r} is refused: ngspice takes only whole seeds from 1 to 2147483647")
     folder, end = models(), "_mismatch" if seed is not None else ""
     sections = {"MOSlv": f"mos_{corner['process']}{end}", "MOShv": f"mos_{corner['process']}{end}",
                 "RES": f"res_{corner['res']}{end}", "CAP": f"cap_{corner['cap']}{end}", "HBT": f"hbt_{corner['hbt']}{end}"}
     lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={1 if seed is None else seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"

@@ -70,11 +70,12 @@ def run(job, root=RUNS):
     folder = Path(root) / job.name
     if folder.exists():
         shutil.rmtree(folder)
+    text = _deck_text(job)
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as start:
         start.write("set num_threads=1\n")
-    (folder / "deck.sp").write_text(_deck_text(job))
+    (folder / "deck.sp").write_text(text)
     environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder.resolve())}
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
@@ -108,6 +109,15 @@ def run_all(jobs, workers=None, root=RUNS):
     if repeated:
         raise IlisizeError(f"more than one job is named {', '.join(repeated)}; each job needs a folder of its own, "
                            "so none was run")
+    # seeds that ngspice can't take
+    refused = []
+    for job in jobs:
+        try:
+            kit.header(job.corner, job.seed)
+        except IlisizeError as error:
+            refused.append(f"job {job.name}: {error}")
+    if refused:
+        raise IlisizeError("; ".join(refused) + "; no job was run")
     workers = workers or os.cpu_count() or 1
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -67,3 +67,27 @@ def test_missing_deck_beside_a_broken_one_reports_both(tmp_path):
         runner.run_all(jobs, workers=2, root=tmp_path)
     assert "job missing" in str(failure.value) and "runner_no_such_deck.sp" in str(failure.value)
     assert "job broken failed" in str(failure.value)
+
+
+@pytest.mark.parametrize("seed", [1, 2**31 - 1])
+def test_seed_reaches_the_deck_as_given(tmp_path, seed):
+    result = runner.run(runner.Job("seeded", f"{CASES}/divider.sp", f"{CASES}/empty.cir", kit.corners()["tt"], seed=seed,
+                                   figures=("half",)), root=tmp_path)
+    assert f".option seed={seed}\n" in (result.folder / "deck.sp").read_text()
+    assert "Cannot convert" not in (result.folder / "run.log").read_text()
+
+
+# ngspice 45 skips seed 0, negative seeds and seeds from 2**31 to 2**32 - 1 with a warning and runs them at seed 1,
+# and wraps larger seeds into that range
+@pytest.mark.parametrize("seed", [0, -1, 2**31, 2**32 + 7, 1.5, "7", True])
+def test_seed_ngspice_cannot_take_is_refused_before_any_runs(tmp_path, seed):
+    jobs = [job("plain", "divider.sp"), runner.Job("seeded", f"{CASES}/divider.sp", f"{CASES}/empty.cir",
+                                                   kit.corners()["tt"], seed=seed, figures=("half",))]
+    with pytest.raises(IlisizeError, match=f"seed {seed!r} .*1 to 2147483647"):
+        runner.run_all(jobs, workers=2, root=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_job_without_a_seed_runs_the_typical_models():
+    text = kit.header(kit.corners()["tt"])
+    assert "_mismatch" not in text and ".option seed=1\n" in text
