@@ -103,7 +103,8 @@ def run(job, root=RUNS):
 
 
 def run_all(jobs, workers=None, root=RUNS):
-    """Runs jobs side by side, one single-threaded ngspice each. Every failure is reported, none is dropped."""
+    """Runs jobs side by side, one single-threaded ngspice each on the cores this process may use. Every failure is
+    reported, none is dropped."""
     names = [job.name for job in jobs]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -118,7 +119,7 @@ def run_all(jobs, workers=None, root=RUNS):
             refused.append(f"job {job.name}: {error}")
     if refused:
         raise IlisizeError("; ".join(refused) + "; no job was run")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run, job, root): job for job in jobs}

@@ -1,3 +1,7 @@
+import json
+import subprocess
+import sys
+
 import pytest
 
 from ilisize import kit, runner
@@ -91,3 +95,44 @@ def test_seed_ngspice_cannot_take_is_refused_before_any_runs(tmp_path, seed):
 def test_job_without_a_seed_runs_the_typical_models():
     text = kit.header(kit.corners()["tt"])
     assert "_mismatch" not in text and ".option seed=1\n" in text
+
+
+ONE_CORE = """
+import concurrent.futures, json, os, sys, threading
+os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})
+from ilisize import kit, runner
+
+pools, running, peak, lock = [], [0], [0], threading.Lock()
+
+
+class Pool(concurrent.futures.ThreadPoolExecutor):
+    def __init__(self, max_workers=None):
+        pools.append(max_workers)
+        super().__init__(max_workers)
+
+
+def counted(job, root):
+    with lock:
+        running[0] += 1
+        peak[0] = max(peak[0], running[0])
+    try:
+        return plain(job, root)
+    finally:
+        with lock:
+            running[0] -= 1
+
+
+concurrent.futures.ThreadPoolExecutor = Pool
+plain, runner.run = runner.run, counted
+jobs = [runner.Job(f"divider{index}", "tests/cases/divider.sp", "tests/cases/empty.cir", kit.corners()["tt"],
+                   figures=("half",)) for index in range(3)]
+results = runner.run_all(jobs, root=sys.argv[1])
+print(json.dumps({"cores": len(os.sched_getaffinity(0)), "pools": pools, "peak": peak[0], "results": len(results)}))
+"""
+
+
+def test_runner_under_one_core_runs_one_job_at_a_time(tmp_path):
+    done = subprocess.run([sys.executable, "-c", ONE_CORE, str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    seen = json.loads(done.stdout.splitlines()[-1])
+    assert seen == {"cores": 1, "pools": [1], "peak": 1, "results": 3}
