@@ -12,6 +12,8 @@ AMPLITUDE_CODES = 16
 PHASE_STEP_DEG = 22.5
 COLUMNS = ("state", "gain_real", "gain_imag", "supply_ma")
 DATA = "states.dat"
+RANGE_COLUMNS = ("state", "gain_real", "gain_imag")
+RANGE_DATA = "range.dat"
 BAND_COLUMNS = ("frequency", "state", "gain_real", "gain_imag")
 BAND_DATA = "band.dat"
 BAND_FREQUENCIES_GHZ = (57, 60, 63, 66)
@@ -29,22 +31,34 @@ def _rows(path, columns):
     return rows
 
 
-def read(path):
-    """The complex gains and supply currents in mA of the states that the bench ran, in state order.
-
-    The bench runs whole amplitude codes from code 0 and stops after the first code that misses
-    a limit, so the file holds 16 to 256 states.
-    """
-    rows = _rows(path, COLUMNS)
-    if not rows or len(rows) % PHASE_STATES or len(rows) > PHASE_STATES * AMPLITUDE_CODES:
-        raise DataError(f"data file {path} holds {len(rows)} states, not whole amplitude codes of {PHASE_STATES} up to "
-                        f"{PHASE_STATES * AMPLITUDE_CODES}")
+def _gains(path, rows):
     gains = []
-    for state, (real, imaginary, _) in enumerate(rows):
+    for state, (real, imaginary, *_) in enumerate(rows):
         if real == 0 and imaginary == 0:
             raise DataError(f"data file {path}: state {state} has zero gain, so its phase is undefined")
         gains.append(complex(real, imaginary))
-    return gains, [row[2] for row in rows]
+    return gains
+
+
+def read(path):
+    """The complex gains and supply currents in mA of the 16 phase states at the top amplitude code."""
+    rows = _rows(path, COLUMNS)
+    if len(rows) != PHASE_STATES:
+        raise DataError(f"data file {path} holds {len(rows)} states, not the {PHASE_STATES} phase states of the top code")
+    return _gains(path, rows), [row[2] for row in rows]
+
+
+def read_range(path):
+    """The complex gains of the states that the range bench ran, in state order.
+
+    The bench runs whole amplitude codes from the top down and stops after the first code that
+    misses a limit, so the file holds 16 to 256 states.
+    """
+    rows = _rows(path, RANGE_COLUMNS)
+    if not rows or len(rows) % PHASE_STATES or len(rows) > PHASE_STATES * AMPLITUDE_CODES:
+        raise DataError(f"data file {path} holds {len(rows)} states, not whole amplitude codes of {PHASE_STATES} up to "
+                        f"{PHASE_STATES * AMPLITUDE_CODES}")
+    return _gains(path, rows)
 
 
 def read_band(path):
@@ -147,8 +161,8 @@ def control_range_db(codes, phase_limit_deg, gain_limit_db):
 
 
 def supply_ma(currents):
-    """The largest current of the states run. They always include the 16 states of code 0, and every
-    state of a lower amplitude has DAC codes no larger at its phase, so it draws less."""
+    """The largest current of the 16 states of the top code. Every state of a lower amplitude has DAC
+    codes no larger at its phase, so it draws less."""
     return max(currents)
 
 
@@ -158,13 +172,16 @@ def phase_rms_max_deg(bands):
 
 def states_figures(folder):
     gains, currents = read(folder / DATA)
-    phase_limit_deg, gain_limit_db = limits()
-    codes = by_code(gains)
-    return [("phase_rms_deg", phase_rms_deg(codes[0])),
-            ("gain_rms_db", gain_rms_db(codes[0])),
-            ("peak_gain_db", peak_gain_db(codes[0])),
-            ("control_range_db", control_range_db(codes, phase_limit_deg, gain_limit_db)),
+    return [("phase_rms_deg", phase_rms_deg(gains)),
+            ("gain_rms_db", gain_rms_db(gains)),
+            ("peak_gain_db", peak_gain_db(gains)),
             ("supply_ma", supply_ma(currents))]
+
+
+def range_figures(folder):
+    codes = by_code(read_range(folder / RANGE_DATA))
+    phase_limit_deg, gain_limit_db = limits()
+    return [("control_range_db", control_range_db(codes, phase_limit_deg, gain_limit_db))]
 
 
 def band_figures(folder):
@@ -173,7 +190,7 @@ def band_figures(folder):
     return figures + [("phase_rms_max_deg", phase_rms_max_deg(bands))]
 
 
-BENCHES = {(): states_figures, ("band",): band_figures}
+BENCHES = {(): states_figures, ("range",): range_figures, ("band",): band_figures}
 
 
 def main(arguments=()):
@@ -182,7 +199,7 @@ def main(arguments=()):
         if not folder:
             raise DataError("SIGNOFF_DIR is not set, so the bench run's folder is unknown")
         if tuple(arguments) not in BENCHES:
-            raise DataError(f"unknown arguments {' '.join(arguments)!r}; give none for the states bench or band for the band bench")
+            raise DataError(f"unknown arguments {' '.join(arguments)!r}; give none for the states bench, range for the range bench or band for the band bench")
         figures = BENCHES[tuple(arguments)](Path(folder))
     except DataError as error:
         print(f"states_post: {error}", file=sys.stderr)

@@ -7,7 +7,6 @@ import pytest
 from ilisize import kit, runner, table
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURES = ("phase_rms_deg", "gain_rms_db", "peak_gain_db", "control_range_db", "supply_ma")
 
 specification = importlib.util.spec_from_file_location("states_post", ROOT / "benches/states_post.py")
 post = importlib.util.module_from_spec(specification)
@@ -46,14 +45,22 @@ def states():
     return [row[3:] for row in rows]
 
 
-@pytest.fixture(scope="module")
-def result(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("runs")
+def run(folder, bench, figures, arguments=""):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        job = runner.Job("states_behavioural", Path("benches/states.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
-                         kit.corners()["tt"], figures=FIGURES, post="python3 benches/states_post.py")
+        job = runner.Job(f"{bench}_behavioural", Path(f"benches/{bench}.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
+                         kit.corners()["tt"], figures=figures, post=f"python3 benches/states_post.py {arguments}".rstrip())
         return runner.run(job, root=folder)
+
+
+@pytest.fixture(scope="module")
+def states_result(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("runs"), "states", ("phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma"))
+
+
+@pytest.fixture(scope="module")
+def range_result(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("runs"), "range", ("control_range_db",), "range")
 
 
 def test_hand_calculation_of_state_zero():
@@ -63,28 +70,38 @@ def test_hand_calculation_of_state_zero():
     assert gain.imag == pytest.approx(-0.3641, abs=1e-4)
 
 
-def test_gains_of_every_state_match_the_hand_calculation(result, states):
-    gains, currents = post.read(result.folder / "states.dat")
-    # the stand-in meets both limits down to code 12, and the bench stops after code 13
-    assert len(gains) == 14 * 16
+def test_states_bench_runs_the_16_phase_states_as_the_hand_calculation(states_result, states):
+    gains, currents = post.read(states_result.folder / "states.dat")
+    assert len(gains) == 16
     for state, (gain, current, controls) in enumerate(zip(gains, currents, states)):
         assert gain == pytest.approx(expected_gain(*controls), rel=1e-4), f"state {state}"
         assert current == pytest.approx(expected_supply_ma(*controls), abs=1e-4), f"state {state}"
 
 
-def test_figures_match_the_hand_calculation(result, states):
-    # the hand gains give phase_rms 5.23 deg at code 0, and code 13 is the first to pass 6 deg
-    codes = post.by_code([expected_gain(*controls) for controls in states])
-    phase_limit_deg, gain_limit_db = post.limits(ROOT / post.LIMITS)
-    assert result.figures["phase_rms_deg"] == pytest.approx(post.phase_rms_deg(codes[0]), abs=1e-3)
-    assert result.figures["gain_rms_db"] == pytest.approx(post.gain_rms_db(codes[0]), abs=1e-3)
-    assert result.figures["peak_gain_db"] == pytest.approx(post.peak_gain_db(codes[0]), abs=1e-3)
-    assert result.figures["control_range_db"] == pytest.approx(post.control_range_db(codes, phase_limit_deg, gain_limit_db), abs=1e-3)
-    assert result.figures["supply_ma"] == pytest.approx(max(expected_supply_ma(*controls) for controls in states), abs=1e-3)
+def test_states_figures_match_the_hand_calculation(states_result):
+    # The hand gains of the 16 states of code 0, with the Q input turned by -atan(2 pi 60 GHz 0.4 ps) = -8.58 deg,
+    # give an RMS phase error of 5.233 deg and levels from 5.138 dB (22.5 deg, 0.464 dB RMS about their mean).
+    # The largest supply is 10 mA + (90 + 90) / 127 mA + 0.1 mA in the sign load at 135 deg, 11.517 mA.
+    assert states_result.figures["phase_rms_deg"] == pytest.approx(5.233, abs=1e-3)
+    assert states_result.figures["gain_rms_db"] == pytest.approx(0.464, abs=1e-3)
+    assert states_result.figures["peak_gain_db"] == pytest.approx(5.138, abs=1e-3)
+    assert states_result.figures["supply_ma"] == pytest.approx(11.517, abs=1e-3)
 
 
-def test_hand_figures_tell_a_reversed_sense_and_end_the_range_inside(states):
+def test_range_bench_stops_after_the_first_code_that_misses(range_result, states):
+    gains = post.read_range(range_result.folder / "range.dat")
+    # the stand-in meets both limits down to code 12, and code 13 reads 6.137 deg
+    assert len(gains) == 14 * 16
+    for state, (gain, controls) in enumerate(zip(gains, states)):
+        assert gain == pytest.approx(expected_gain(*controls), rel=1e-4), f"state {state}"
+
+
+def test_range_figure_matches_the_hand_calculation(range_result):
+    # mean level of code 0 is 5.795 dB and of code 12 is -18.305 dB
+    assert range_result.figures["control_range_db"] == pytest.approx(24.100, abs=1e-3)
+
+
+def test_hand_figures_tell_a_reversed_sense(states):
     codes = post.by_code([expected_gain(*controls) for controls in states])
     reversed_codes = post.by_code([expected_gain(*controls, sense=-1) for controls in states])
     assert post.phase_rms_deg(codes[0]) < 6 < post.phase_rms_deg(reversed_codes[0])
-    assert 0 < post.control_range_db(codes, 6, 1) < post.mean_gain_db(codes[0]) - post.mean_gain_db(codes[-1])

@@ -39,9 +39,14 @@ def ideal_codes():
     return [ideal(level_db=-2 * code) for code in range(16)]
 
 
-def data_text(gains, currents):
-    lines = [" state gain_real gain_imag supply_ma"]
-    lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e} {current:.12e}" for state, (gain, current) in enumerate(zip(gains, currents))]
+def data_text(gains, currents=None):
+    if currents is None:
+        lines = [" state gain_real gain_imag"]
+        lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e}" for state, gain in enumerate(gains)]
+    else:
+        lines = [" state gain_real gain_imag supply_ma"]
+        lines += [f" {state:.12e} {gain.real:.12e} {gain.imag:.12e} {current:.12e}"
+                  for state, (gain, current) in enumerate(zip(gains, currents))]
     return "\n".join(lines) + "\n"
 
 
@@ -49,9 +54,17 @@ def write(folder, gains, currents):
     (folder / "states.dat").write_text(data_text(gains, currents))
 
 
-def run_script(folder):
+def write_range(folder, codes):
+    (folder / "range.dat").write_text(data_text([gain for gains in codes for gain in gains]))
+
+
+def run_script(folder, *arguments):
     environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(done):
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
 def test_ideal_rising_set_reads_no_error():
@@ -140,41 +153,55 @@ def test_limits_come_from_the_rows():
     assert post.limits(ROOT / "signoff/vector_modulator.limits.toml") == (6.0, 1.0)
 
 
-def test_script_prints_the_figures(tmp_path):
-    gains = [gain for codes in ideal_codes() for gain in codes]
-    currents = [10.0] * 256
-    currents[37] = 12.25
+def test_states_script_prints_the_figures(tmp_path):
+    gains = with_gain_rms(0.5, level_db=3.0)
+    currents = [10.0] * 16
+    currents[7] = 12.25
     write(tmp_path, gains, currents)
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert figures == pytest.approx({"phase_rms_deg": 0, "gain_rms_db": 0, "peak_gain_db": 0,
-                                     "control_range_db": 30, "supply_ma": 12.25})
+    # alternate states at 3.5 and 2.5 dB
+    assert figures(done) == pytest.approx({"phase_rms_deg": 0, "gain_rms_db": 0.5, "peak_gain_db": 2.5, "supply_ma": 12.25})
 
 
-def test_script_reads_a_run_that_stopped_early(tmp_path):
+def test_range_script_prints_the_range_of_all_codes(tmp_path):
+    write_range(tmp_path, ideal_codes())
+    done = run_script(tmp_path, "range")
+    assert done.returncode == 0, done.stderr
+    assert figures(done) == pytest.approx({"control_range_db": 30})
+
+
+def test_range_script_reads_a_run_that_stopped_early(tmp_path):
     codes = ideal_codes()
     codes[3] = with_gain_rms(1.01, level_db=-6)
-    write(tmp_path, [gain for gains in codes[:4] for gain in gains], [10.0] * 64)
-    done = run_script(tmp_path)
+    write_range(tmp_path, codes[:4])
+    done = run_script(tmp_path, "range")
     assert done.returncode == 0, done.stderr
-    assert "control_range_db = 4.0000" in done.stdout
+    assert figures(done) == pytest.approx({"control_range_db": 4})
+
+
+def test_range_script_refuses_a_run_that_stopped_at_a_code_that_meets_both(tmp_path):
+    write_range(tmp_path, ideal_codes()[:4])
+    assert_fails_with(run_script(tmp_path, "range"), "stopped after code 3, which meets both limits")
+
+
+@pytest.mark.parametrize("count", [15, 17, 32])
+def test_states_file_of_other_than_16_states_fails(tmp_path, count):
+    gains = (ideal() * 2)[:count]
+    write(tmp_path, gains, [10.0] * count)
+    assert_fails_with(run_script(tmp_path), f"holds {count} states, not the 16 phase states of the top code")
 
 
 def cut(text):
     lines = text.splitlines(keepends=True)
-    lines[40] = lines[40][:30] + "\n"
+    lines[10] = lines[10][:30] + "\n"
     return "".join(lines)
 
 
 def not_a_number(text):
     lines = text.splitlines(keepends=True)
-    lines[40] = " ".join(lines[40].split()[:2] + ["nan", "10.0"]) + "\n"
+    lines[10] = " ".join(lines[10].split()[:2] + ["nan", "10.0"]) + "\n"
     return "".join(lines)
-
-
-def short(text):
-    return "".join(text.splitlines(keepends=True)[:200])
 
 
 def out_of_order(text):
@@ -184,26 +211,58 @@ def out_of_order(text):
 
 
 @pytest.mark.parametrize("change, cause", [
-    (None, "can't be read"),
-    (lambda text: "", "is empty"),
-    (short, "holds 199 states, not whole amplitude codes"),
-    (cut, "line 41 is not state 39"),
-    (not_a_number, "line 41 is not state 39"),
+    (None, "states.dat can't be read"),
+    (lambda text: "", "states.dat is empty"),
+    (lambda text: text.splitlines(keepends=True)[0], "holds 0 states"),
+    (cut, "line 11 is not state 9"),
+    (not_a_number, "line 11 is not state 9"),
     (out_of_order, "line 11 is not state 9"),
     (lambda text: text.replace("gain_imag", "gain_phase"), "does not start with the header"),
+    (lambda text: text.replace(" supply_ma", ""), "does not start with the header"),
 ])
-def test_bad_data_file_fails_with_its_cause(tmp_path, change, cause):
-    text = data_text([gain for codes in ideal_codes() for gain in codes], [10.0] * 256)
+def test_bad_states_file_fails_with_its_cause(tmp_path, change, cause):
+    text = data_text(ideal(), [10.0] * 16)
     if change:
         (tmp_path / "states.dat").write_text(change(text))
-    done = run_script(tmp_path)
-    assert_fails_with(done, cause)
+    assert_fails_with(run_script(tmp_path), cause)
 
 
-def test_zero_gain_fails(tmp_path):
-    gains = [gain for codes in ideal_codes() for gain in codes]
-    gains[17] = 0j
-    write(tmp_path, gains, [10.0] * 256)
-    done = run_script(tmp_path)
-    assert done.returncode != 0
-    assert "state 17 has zero gain" in done.stderr
+def short(text):
+    return "".join(text.splitlines(keepends=True)[:200])
+
+
+def range_cut(text):
+    lines = text.splitlines(keepends=True)
+    lines[40] = lines[40][:30] + "\n"
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("change, cause", [
+    (None, "range.dat can't be read"),
+    (lambda text: "", "range.dat is empty"),
+    (lambda text: text.splitlines(keepends=True)[0], "holds 0 states, not whole amplitude codes"),
+    (short, "holds 199 states, not whole amplitude codes"),
+    (range_cut, "line 41 is not state 39"),
+    (lambda text: text + text.splitlines(keepends=True)[-1], "line 258 is not state 256"),
+    (lambda text: text.replace(" state", " index", 1), "does not start with the header"),
+])
+def test_bad_range_file_fails_with_its_cause(tmp_path, change, cause):
+    text = data_text([gain for gains in ideal_codes() for gain in gains])
+    if change:
+        (tmp_path / "range.dat").write_text(change(text))
+    assert_fails_with(run_script(tmp_path, "range"), cause)
+
+
+@pytest.mark.parametrize("arguments, name", [((), "states.dat"), (("range",), "range.dat")])
+def test_zero_gain_fails(tmp_path, arguments, name):
+    gains = ideal()
+    gains[7] = 0j
+    if arguments:
+        write_range(tmp_path, [gains])
+    else:
+        write(tmp_path, gains, [10.0] * 16)
+    assert_fails_with(run_script(tmp_path, *arguments), "state 7 has zero gain")
+
+
+def test_unknown_arguments_fail(tmp_path):
+    assert_fails_with(run_script(tmp_path, "ranges"), "unknown arguments 'ranges'")
