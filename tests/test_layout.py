@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import gdstk
+import planted
 import pytest
 
 from ilisize import CELL, circuit, layout, sizes
@@ -159,15 +160,37 @@ def test_small_sources_take_symmetric_places_beside_the_centre(small):
 def test_finger_strips_carry_their_current(current):
     limit = layout.current_limits()[layout.METAL1]
     shapes = layout.finger_metal(current, 16.0, (9.0, 9.7), 0.07, 1.11)
-    sources = [box for _, box in shapes if box[0] == 0.07]
-    drains = [box for _, box in shapes if box[2] == 1.11]
+    sources = sorted((box for _, box in shapes if box[0] == 0.07), key=lambda box: box[1])
+    drains = sorted((box for _, box in shapes if box[2] == 1.11), key=lambda box: box[1])
+    assert sources and drains, "finger_metal drew no strips"
+    # each strip runs the height of the finger without a gap
+    for strip in (sources, drains):
+        assert strip[0][1] == 0.0 and strip[-1][3] == 16.0
+        assert all(below[3] == above[1] for below, above in zip(strip, strip[1:]))
     for box in sources:
         assert (box[2] - box[0]) * limit >= current * (16.0 - box[1]) / 16.0 - 1e-9
+    across = [box for box in drains if box[1] < 9.7 and box[3] > 9.0]
+    assert across, "no drain band spans the via"
     for box in drains:
         if box[3] <= 9.0:
             assert (box[2] - box[0]) * limit >= current * box[3] / 16.0 - 1e-9
         elif box[1] >= 9.7:
             assert (box[2] - box[0]) * limit >= current * (16.0 - box[1]) / 16.0 - 1e-9
+        else:
+            # the larger of the currents from below and above the via meets there
+            assert (box[2] - box[0]) * limit >= current * max(9.0, 16.0 - 9.7) / 16.0 - 1e-9
+            assert box[2] - box[0] >= layout.PAD_WIDTH - 1e-9
+
+
+@pytest.mark.parametrize("patch, expected", [
+    ("layout_finger_metal_empty.patch", ["2 failed", "finger_metal drew no strips"]),
+    ("layout_finger_drain_narrow_at_via.patch", ["1 failed", "test_finger_strips_carry_their_current[0.5] - "]),
+])
+def test_strip_test_fails_on_planted_strips(patch, expected):
+    done = planted.run_in_copy(ROOT / "tests" / "cases" / patch, "test_layout.py::test_finger_strips_carry_their_current")
+    assert done.returncode == 1, done.stdout + done.stderr
+    for text in expected:
+        assert text in done.stdout, done.stdout
 
 
 def test_a_finger_without_room_for_its_current_fails():
