@@ -2,6 +2,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import planted
 import pytest
 
 from ilisize import kit, runner, table
@@ -105,3 +106,10 @@ def test_hand_figures_tell_a_reversed_sense(states):
     codes = post.by_code([expected_gain(*controls) for controls in states])
     reversed_codes = post.by_code([expected_gain(*controls, sense=-1) for controls in states])
     assert post.phase_rms_deg(codes[0]) < 6 < post.phase_rms_deg(reversed_codes[0])
+
+
+def test_figures_test_fails_on_a_planted_post_script_bug():
+    done = planted.run_in_copy(ROOT / "tests/cases/states_post_peak_greatest.patch",
+                               "test_states_bench.py::test_states_figures_match_the_hand_calculation")
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "1 failed" in done.stdout
