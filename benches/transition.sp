@@ -11,11 +11,11 @@ xdut vdd 0 inip inin inqp inqn outp outn si sq di6 di5 di4 di3 di2 di1 di0 dq6 d
 * supply
 vdd vdd 0 {vdd}
 
-* drive at 60 GHz, 20 mV peak differential, Q leading I by 90 degrees, AC coupled
-vinip drive_ip 0 dc 0 sin(0 10m 60g 0 0 0)
-vinin drive_in 0 dc 0 sin(0 10m 60g 0 0 180)
-vinqp drive_qp 0 dc 0 sin(0 10m 60g 0 0 90)
-vinqn drive_qn 0 dc 0 sin(0 10m 60g 0 0 -90)
+* drive at 60 GHz, 20 mV peak differential in the transient, Q leading I by 90 degrees, AC coupled
+vinip drive_ip 0 dc 0 ac 0.5 0 sin(0 10m 60g 0 0 0)
+vinin drive_in 0 dc 0 ac 0.5 180 sin(0 10m 60g 0 0 180)
+vinqp drive_qp 0 dc 0 ac 0.5 90 sin(0 10m 60g 0 0 90)
+vinqn drive_qn 0 dc 0 ac 0.5 -90 sin(0 10m 60g 0 0 -90)
 cinip drive_ip inip 1u
 cinin drive_in inin 1u
 cinqp drive_qp inqp 1u
@@ -60,39 +60,53 @@ let edge = 20p
 let delay = 200p
 * 32 points per carrier period
 let time_step = 1 / (60g * 32)
-* The post script fails a run whose output is still moving in its last 10 periods, so a
-* design slower than this stop time shows as a failure and not as a short settling time.
+* A design that is still beyond the limits at the stop time fails in the post script rather
+* than reading short.
 let stop = 2n
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12
 alter @vstep[pulse] = [ 0 1 $&delay $&edge $&edge 1 2 ]
+* Each target state is first held from the start for an AC point at its own operating point,
+* whose gain gives the final value of the step.
 foreach target 8 4
-  * control sources
-  let initial = logic * state_sign_i[0]
-  let final = logic * state_sign_i[$target]
-  alter @vsi[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
-  let initial = logic * state_sign_q[0]
-  let final = logic * state_sign_q[$target]
-  alter @vsq[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
-  foreach index 6 5 4 3 2 1 0
-    let weight = 2 ^ $index
-    let initial = logic * bit(state_code_i[0], weight)
-    let final = logic * bit(state_code_i[$target], weight)
-    alter @vdi{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
-    let initial = logic * bit(state_code_q[0], weight)
-    let final = logic * bit(state_code_q[$target], weight)
-    alter @vdq{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+  foreach origin $target 0
+    * control sources
+    let initial = logic * state_sign_i[$origin]
+    let final = logic * state_sign_i[$target]
+    alter @vsi[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+    let initial = logic * state_sign_q[$origin]
+    let final = logic * state_sign_q[$target]
+    alter @vsq[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+    foreach index 6 5 4 3 2 1 0
+      let weight = 2 ^ $index
+      let initial = logic * bit(state_code_i[$origin], weight)
+      let final = logic * bit(state_code_i[$target], weight)
+      alter @vdi{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+      let initial = logic * bit(state_code_q[$origin], weight)
+      let final = logic * bit(state_code_q[$target], weight)
+      alter @vdq{$index}[pulse] = [ $&initial $&final $&delay $&edge $&edge 1 2 ]
+    end
+    if $origin = $target
+      ac lin 1 60g 60g
+      let gain = (v(outp) - v(outn)) / (v(inip) - v(inin))
+      let gain_real = real(gain)
+      let gain_imag = imag(gain)
+      wrdata transition_0_{$target}_gain.dat gain_real gain_imag
+      destroy $curplot
+    else
+      tran $&time_step $&stop 0 $&time_step
+      set transient = $curplot
+      linearize v(control_step) v(inip) v(inin) v(outp) v(outn)
+      set uniform = $curplot
+      let control = v(control_step)
+      let input = v(inip) - v(inin)
+      let output = v(outp) - v(outn)
+      wrdata transition_0_{$target}.dat control input output
+      destroy $uniform
+      destroy $transient
+    end
   end
-  tran $&time_step $&stop 0 $&time_step
-  set transient = $curplot
-  linearize v(control_step) v(outp) v(outn)
-  set uniform = $curplot
-  let control = v(control_step)
-  let output = v(outp) - v(outn)
-  wrdata transition_0_{$target}.dat control output
-  destroy $uniform
-  destroy $transient
 end
 .endc
 

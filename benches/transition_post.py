@@ -7,19 +7,23 @@ from pathlib import Path
 from data_file import DataError, finite_numbers, lines_of
 
 CARRIER_HZ = 60e9
-COLUMNS = ("time", "control", "output")
+COLUMNS = ("time", "control", "input", "output")
+GAIN_COLUMNS = ("frequency", "gain_real", "gain_imag")
 TARGETS = (8, 4)
 PHASE_LIMIT_DEG = 6.0
 GAIN_LIMIT_DB = 1.0
-FINAL_PERIODS = 10
 
 
 def data_name(target):
     return f"transition_0_{target}.dat"
 
 
+def gain_name(target):
+    return f"transition_0_{target}_gain.dat"
+
+
 def read(path):
-    """The time, control and output columns of a data file."""
+    """The time, control, input and output columns of a data file."""
     lines = lines_of(path, COLUMNS)
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -28,6 +32,20 @@ def read(path):
             raise DataError(f"data file {path}: line {number} is not {len(COLUMNS)} finite numbers: {line.strip()!r}")
         rows.append(values)
     return [list(column) for column in zip(*rows)] if rows else [[] for _ in COLUMNS]
+
+
+def read_gain(path):
+    """The complex AC gain at the carrier of the target state."""
+    lines = lines_of(path, GAIN_COLUMNS)
+    if len(lines) != 2:
+        raise DataError(f"data file {path} holds {len(lines) - 1} points, not the one AC point at the carrier")
+    values = finite_numbers(lines[1], len(GAIN_COLUMNS))
+    if values is None or not math.isclose(values[0], CARRIER_HZ, rel_tol=1e-9):
+        raise DataError(f"data file {path}: line 2 is not {CARRIER_HZ / 1e9:g} GHz and two finite numbers: {lines[1].strip()!r}")
+    gain = complex(values[1], values[2])
+    if gain == 0:
+        raise DataError(f"data file {path}: the AC gain of the target state is zero")
+    return gain
 
 
 def samples_per_period(times, path="data"):
@@ -50,13 +68,14 @@ def carrier(times, values):
 
 
 def periods(times, values, samples):
-    """The end time and carrier amplitude of each whole period from the start of the record."""
+    """The end time and carrier amplitude of every window of one period, one sample apart."""
+    omega = 2 * math.pi * CARRIER_HZ
     spacing = (times[-1] - times[0]) / (len(times) - 1)
-    found = []
-    for start in range(0, len(times) - samples + 1, samples):
-        window = slice(start, start + samples)
-        found.append((times[start] + samples * spacing, carrier(times[window], values[window])))
-    return found
+    sums = [0j]
+    for time, value in zip(times, values):
+        sums.append(sums[-1] + value * cmath.exp(-1j * omega * time))
+    return [(times[start] + samples * spacing, 2 / samples * (sums[start + samples] - sums[start]))
+            for start in range(len(times) - samples + 1)]
 
 
 def midpoint(times, control, path="data"):
@@ -69,36 +88,72 @@ def midpoint(times, control, path="data"):
             return times[index - 1] + fraction * (times[index] - times[index - 1])
 
 
-def within(amplitude, final):
+def deviation(amplitude, final):
+    """Phase in degrees and gain in dB of an amplitude against the final value; None for no carrier."""
     ratio = amplitude / final
     if ratio == 0:
-        return False
-    return abs(math.degrees(cmath.phase(ratio))) <= PHASE_LIMIT_DEG and abs(20 * math.log10(abs(ratio))) <= GAIN_LIMIT_DB
+        return None
+    return math.degrees(cmath.phase(ratio)), 20 * math.log10(abs(ratio))
 
 
-def settle_time(windows, step_time, path="data"):
-    """Time from the control step to the end of the last period outside the limits of the final value."""
-    if len(windows) <= FINAL_PERIODS:
-        raise DataError(f"{path} holds {len(windows)} carrier periods, not more than the {FINAL_PERIODS} that give the final value")
-    final = sum(amplitude for _, amplitude in windows[-FINAL_PERIODS:]) / FINAL_PERIODS
-    if final == 0:
+def within(amplitude, final):
+    found = deviation(amplitude, final)
+    return found is not None and abs(found[0]) <= PHASE_LIMIT_DEG and abs(found[1]) <= GAIN_LIMIT_DB
+
+
+def final_value(times, inputs, gain, samples, path="data"):
+    """The output carrier of the settled target state, its AC gain times the carrier of the input."""
+    whole = len(times) // samples * samples
+    if whole == 0:
+        raise DataError(f"{path} holds less than one carrier period")
+    drive = carrier(times[:whole], inputs[:whole])
+    if drive == 0:
+        raise DataError(f"{path}: the input has no carrier")
+    return gain * drive
+
+
+def last_outside(windows, reference):
+    """End time of the last window outside the limits of reference, or None if there is none."""
+    for end_time, amplitude in reversed(windows):
+        if not within(amplitude, reference):
+            return end_time
+    return None
+
+
+def settle_time(windows, final, step_time, path="data"):
+    """Time from the control step to the end of the last window outside the limits of the final value."""
+    if not windows:
+        raise DataError(f"{path} holds no whole carrier period")
+    end_time, end = windows[-1]
+    found = deviation(end, final)
+    if found is None:
         raise DataError(f"{path}: the output has no carrier at the end of the run")
-    outside = [index for index, (_, amplitude) in enumerate(windows) if not within(amplitude, final)]
-    if not outside:
+    phase, gain = found
+    if abs(phase) > PHASE_LIMIT_DEG or abs(gain) > GAIN_LIMIT_DB:
+        raise DataError(f"{path}: the output is still {phase:+.2f} deg and {gain:+.3f} dB from the final value of the AC point "
+                        f"at the end of the run at {1e9 * end_time:.3f} ns, beyond {PHASE_LIMIT_DEG:g} deg or "
+                        f"{GAIN_LIMIT_DB:g} dB; run the bench longer")
+    against_final = last_outside(windows, final)
+    if against_final is None:
         raise DataError(f"{path}: the output never leaves {PHASE_LIMIT_DEG:g} deg and {GAIN_LIMIT_DB:g} dB of its final value")
-    last = outside[-1]
-    if last >= len(windows) - FINAL_PERIODS:
-        raise DataError(f"{path}: the output is still settling in the last {FINAL_PERIODS} carrier periods; run the bench longer")
-    settled = windows[last][0] - step_time
+    # The AC point is small-signal and sees the slow nodes at their steady state, which the run does
+    # not reach, so the time is also read against the end of the run and the later one is taken.
+    settled = max(against_final, last_outside(windows, end) or against_final) - step_time
     if settled <= 0:
         raise DataError(f"{path}: the output reaches its final value before the control step")
     return settled
 
 
-def settle_ns(path):
-    times, control, output = read(path)
+def step(folder, target):
+    """Settle time in ns and the phase and gain of the output at the end of the run against its final value."""
+    path = Path(folder) / data_name(target)
+    gain = read_gain(Path(folder) / gain_name(target))
+    times, control, inputs, output = read(path)
     samples = samples_per_period(times, path)
-    return 1e9 * settle_time(periods(times, output, samples), midpoint(times, control, path), path)
+    windows = periods(times, output, samples)
+    final = final_value(times, inputs, gain, samples, path)
+    settled = settle_time(windows, final, midpoint(times, control, path), path)
+    return 1e9 * settled, *deviation(windows[-1][1], final)
 
 
 def main():
@@ -106,13 +161,15 @@ def main():
     try:
         if not folder:
             raise DataError("SIGNOFF_DIR is not set, so the bench run's folder is unknown")
-        steps = {target: settle_ns(Path(folder) / data_name(target)) for target in TARGETS}
+        steps = {target: step(folder, target) for target in TARGETS}
     except DataError as error:
         print(f"transition_post: {error}", file=sys.stderr)
         return 1
-    for target, value in steps.items():
-        print(f"settle_0_to_{target}_ns = {value:.4f}")
-    print(f"settle_ns = {max(steps.values()):.4f}")
+    for target, (settled, phase, gain) in steps.items():
+        print(f"settle_0_to_{target}_ns = {settled:.4f}")
+        print(f"end_0_to_{target}_deg = {phase:.4f}")
+        print(f"end_0_to_{target}_db = {gain:.4f}")
+    print(f"settle_ns = {max(settled for settled, _, _ in steps.values()):.4f}")
     return 0
 
 

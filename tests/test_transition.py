@@ -26,6 +26,11 @@ PERIODS = 120
 # the control step is centred on the middle of period 10, so period 10 mixes both states
 MIDPOINT = 10.5 * PERIOD
 FINAL = 0.03 * cmath.exp(1j * math.radians(22.5))
+# 20 mV peak of sin(2 pi f t), as the bench drives the I input
+INPUT = -0.02j
+GAIN = FINAL / INPUT
+# the output is within 1 dB of its final value once 0.9 exp(-t / tau) <= 1 - 10^(-1/20)
+SETTLE_TAUS = math.log(0.9 / (1 - 10 ** (-1 / 20)))
 
 
 @pytest.fixture
@@ -37,30 +42,45 @@ def folder(request):
     return path
 
 
-def waveform(hold_periods, excursion=1, initial=-FINAL, periods=PERIODS):
-    """Rows of a step that holds FINAL times excursion until the end of period hold_periods - 1."""
+def rows_of(amplitude, periods=PERIODS, samples=SAMPLES):
+    """Rows of a record whose output carrier is amplitude(time) times FINAL."""
     rows = []
-    for index in range(periods * SAMPLES + 1):
-        time = index * PERIOD / SAMPLES
+    for index in range(periods * samples + 1):
+        time = index * PERIOD / samples
         control = min(1.0, max(0.0, (time - MIDPOINT) / 20e-12 + 0.5))
-        if time < MIDPOINT:
-            amplitude = initial
-        elif time < hold_periods * PERIOD:
-            amplitude = FINAL * excursion
-        else:
-            amplitude = FINAL
-        rows.append((time, control, (amplitude * cmath.exp(2j * math.pi * 60e9 * time)).real))
+        rotation = cmath.exp(2j * math.pi * 60e9 * time)
+        rows.append((time, control, (INPUT * rotation).real, (FINAL * amplitude(time) * rotation).real))
     return rows
 
 
+def waveform(hold_periods, excursion=1, initial=-1, periods=PERIODS):
+    """A step that holds FINAL times excursion until the end of period hold_periods - 1."""
+    def amplitude(time):
+        if time < MIDPOINT:
+            return initial
+        return excursion if time < hold_periods * PERIOD else 1
+    return rows_of(amplitude, periods)
+
+
+def exponential(tau, periods, samples=SAMPLES):
+    """An output that follows 1 - 0.9 exp(-t / tau) from the midpoint of the control step."""
+    return rows_of(lambda time: 0.1 if time < MIDPOINT else 1 - 0.9 * math.exp(-(time - MIDPOINT) / tau), periods, samples)
+
+
 def data_text(rows):
-    lines = [" time control output"] + [f" {time:.12e} {control:.12e} {output:.12e}" for time, control, output in rows]
+    lines = [" time control input output"]
+    lines += [f" {time:.12e} {control:.12e} {value:.12e} {output:.12e}" for time, control, value, output in rows]
     return "\n".join(lines) + "\n"
 
 
-def write(folder, first, second):
-    (folder / "transition_0_8.dat").write_text(data_text(first))
-    (folder / "transition_0_4.dat").write_text(data_text(second))
+def gain_text(gain=GAIN):
+    return f" frequency gain_real gain_imag\n 6.000000000000e+10 {gain.real:.12e} {gain.imag:.12e}\n"
+
+
+def write(folder, first, second, gain=GAIN):
+    for target, rows in ((8, first), (4, second)):
+        (folder / f"transition_0_{target}.dat").write_text(data_text(rows))
+        (folder / f"transition_0_{target}_gain.dat").write_text(gain_text(gain))
 
 
 def run_script(folder):
@@ -72,10 +92,11 @@ def figures(done):
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
-def settle_ns(rows, path="data"):
-    times, control, output = (list(column) for column in zip(*rows))
-    windows = post.periods(times, output, post.samples_per_period(times))
-    return 1e9 * post.settle_time(windows, post.midpoint(times, control), path)
+def settle_ns(rows, gain=GAIN, path="data"):
+    times, control, inputs, output = (list(column) for column in zip(*rows))
+    samples = post.samples_per_period(times)
+    final = post.final_value(times, inputs, gain, samples)
+    return 1e9 * post.settle_time(post.periods(times, output, samples), final, post.midpoint(times, control), path)
 
 
 def test_carrier_reads_amplitude_and_phase():
@@ -84,28 +105,44 @@ def test_carrier_reads_amplitude_and_phase():
     assert post.carrier(times, values) == pytest.approx(0.2 * cmath.exp(1j * math.radians(30)))
 
 
+def test_windows_are_one_period_long_and_one_sample_apart():
+    times = [index * PERIOD / SAMPLES for index in range(3 * SAMPLES)]
+    values = [0.2 * math.cos(2 * math.pi * 60e9 * time + math.radians(30)) for time in times]
+    windows = post.periods(times, values, SAMPLES)
+    assert len(windows) == 2 * SAMPLES + 1
+    assert windows[0][0] == pytest.approx(PERIOD)
+    assert windows[-1][0] == pytest.approx(3 * PERIOD)
+    for _, amplitude in windows:
+        assert amplitude == pytest.approx(0.2 * cmath.exp(1j * math.radians(30)))
+
+
+def test_final_value_is_the_ac_gain_times_the_input_carrier():
+    times, _, inputs, _ = (list(column) for column in zip(*waveform(40)))
+    assert post.final_value(times, inputs, GAIN, SAMPLES) == pytest.approx(FINAL)
+
+
 def test_midpoint_is_interpolated():
-    times, control, _ = zip(*waveform(40))
+    times, control, _, _ = zip(*waveform(40))
     assert post.midpoint(times, control) == pytest.approx(MIDPOINT, abs=1e-16)
 
 
 @pytest.mark.parametrize("excursion", [cmath.exp(1j * math.radians(6.01)), cmath.exp(-1j * math.radians(6.01)),
                                        10 ** (1.01 / 20), 10 ** (-1.01 / 20)])
 def test_excursion_just_past_a_limit_counts(excursion):
-    # the last period outside ends at 40 periods, 29.5 periods after the midpoint
+    # the last window wholly inside the excursion ends at 40 periods, 29.5 periods after the midpoint
     assert settle_ns(waveform(40, excursion)) == pytest.approx(1e9 * 29.5 * PERIOD, abs=1e-6)
 
 
 @pytest.mark.parametrize("excursion", [cmath.exp(1j * math.radians(5.99)), cmath.exp(-1j * math.radians(5.99)),
                                        10 ** (0.99 / 20), 10 ** (-0.99 / 20)])
 def test_excursion_just_inside_the_limits_does_not_count(excursion):
-    # only the period that holds the step is outside, and it ends half a period after the midpoint
-    assert settle_ns(waveform(40, excursion)) == pytest.approx(1e9 * 0.5 * PERIOD, abs=1e-6)
+    # only the windows that hold the step are outside, and the last of them ends within a period of the midpoint
+    assert 0 < settle_ns(waveform(40, excursion)) <= 1e9 * PERIOD
 
 
 @pytest.mark.parametrize("first, second", [(40, 70), (70, 40)])
 def test_script_prints_the_worst_step_in_either_order(folder, first, second):
-    excursion = 10 ** (-2 / 20)
+    excursion = 10 ** (-1.01 / 20)
     write(folder, waveform(first, excursion), waveform(second, excursion))
     done = run_script(folder)
     assert done.returncode == 0, done.stderr
@@ -113,16 +150,95 @@ def test_script_prints_the_worst_step_in_either_order(folder, first, second):
     assert found["settle_0_to_8_ns"] == pytest.approx(1e9 * (first - 10.5) * PERIOD, abs=1e-4)
     assert found["settle_0_to_4_ns"] == pytest.approx(1e9 * (second - 10.5) * PERIOD, abs=1e-4)
     assert found["settle_ns"] == pytest.approx(1e9 * 59.5 * PERIOD, abs=1e-4)
+    for target in (8, 4):
+        assert found[f"end_0_to_{target}_deg"] == pytest.approx(0, abs=1e-6)
+        assert found[f"end_0_to_{target}_db"] == pytest.approx(0, abs=1e-6)
 
 
-def test_output_still_moving_at_the_end_fails():
-    with pytest.raises(post.DataError, match="still settling in the last 10 carrier periods"):
-        settle_ns(waveform(PERIODS - 5, 10 ** (-2 / 20)))
+def test_slow_exponential_in_a_short_run_fails(folder):
+    # 1 - 0.9 exp(-t / 10 ns) is still -12.1 dB from its final value at the end of a 2 ns run
+    write(folder, exponential(10e-9, 120), waveform(40))
+    assert_fails_with(run_script(folder), "transition_0_8.dat: the output is still")
+
+
+def test_slow_exponential_inside_the_limits_but_still_moving_reads_its_settle_time(folder):
+    # The run's last window is centred 29.8 ns after the step, where the output is 0.9 exp(-2.98) = 0.046 short of its
+    # final value, -0.41 dB, and still moving. Against its own end it would read 18.0 ns, against the AC point it
+    # reads 10 ns * ln(0.9 / 0.108749) = 21.13 ns.
+    true_ns = 10 * SETTLE_TAUS
+    write(folder, exponential(10e-9, 1800, samples=8), waveform(40))
+    done = run_script(folder)
+    assert done.returncode == 0, done.stderr
+    found = figures(done)
+    assert true_ns <= found["settle_0_to_8_ns"] <= true_ns + 1e9 * PERIOD
+    middle = (1800 - 0.5) * PERIOD - MIDPOINT
+    assert found["end_0_to_8_db"] == pytest.approx(20 * math.log10(1 - 0.9 * math.exp(-middle / 10e-9)), abs=1e-3)
+    assert found["settle_ns"] == found["settle_0_to_8_ns"]
+
+
+def test_fast_exponential_reads_its_settle_time_within_2_percent(folder):
+    # The run ends 2.32 ns after the step, when the output is 0.9 exp(-2.32 / 0.473) = 0.0067 short.
+    tau = 1e-9 / SETTLE_TAUS
+    write(folder, waveform(40), exponential(tau, 150))
+    done = run_script(folder)
+    assert done.returncode == 0, done.stderr
+    found = figures(done)
+    assert found["settle_0_to_4_ns"] == pytest.approx(1.0, rel=0.02)
+    assert found["settle_0_to_4_ns"] >= 1.0
+
+
+@pytest.mark.parametrize("error_db, expected_ns", [(-0.5, 1.0), (0.5, math.log(0.9 / (1 - 10 ** (-0.5 / 20))) / SETTLE_TAUS)])
+def test_later_reading_of_the_ac_point_and_the_end_of_the_run_is_taken(folder, error_db, expected_ns):
+    # The output settles in 1 ns to its final value, and the AC point is 0.5 dB off it. 0.5 dB under, it would read
+    # 0.82 ns, so the end of the run gives the time. 0.5 dB over, the output enters 1 dB of it only when it is
+    # 0.5 dB short of its own end, 1.31 ns after the step, and that is the time.
+    tau = 1e-9 / SETTLE_TAUS
+    write(folder, waveform(40), exponential(tau, 600), gain=GAIN * 10 ** (error_db / 20))
+    done = run_script(folder)
+    assert done.returncode == 0, done.stderr
+    found = figures(done)
+    assert expected_ns <= found["settle_0_to_4_ns"] <= expected_ns + 1e9 * PERIOD
+    assert found["end_0_to_4_db"] == pytest.approx(-error_db, abs=1e-3)
+
+
+@pytest.mark.parametrize("excursion, cause", [
+    (cmath.exp(1j * math.radians(6.01)), "output is still +6.01 deg and +0.000 dB"),
+    (cmath.exp(-1j * math.radians(6.01)), "output is still -6.01 deg and +0.000 dB"),
+    (10 ** (1.01 / 20), "output is still +0.00 deg and +1.010 dB"),
+    (10 ** (-1.01 / 20), "output is still +0.00 deg and -1.010 dB"),
+])
+def test_output_beyond_the_limits_of_the_ac_point_at_the_end_fails(folder, excursion, cause):
+    write(folder, waveform(PERIODS + 1, excursion), waveform(40))
+    assert_fails_with(run_script(folder), cause)
+
+
+@pytest.mark.parametrize("excursion", [cmath.exp(1j * math.radians(5.99)), cmath.exp(-1j * math.radians(5.99)),
+                                       10 ** (0.99 / 20), 10 ** (-0.99 / 20)])
+def test_output_just_inside_the_limits_of_the_ac_point_at_the_end_passes(excursion):
+    # the output never reaches the AC final value, so it settles when the step's windows end
+    assert 0 < settle_ns(waveform(PERIODS + 1, excursion)) <= 1e9 * PERIOD
+
+
+def test_ac_point_of_the_initial_state_fails(folder):
+    write(folder, waveform(40), waveform(40), gain=-GAIN)
+    assert_fails_with(run_script(folder), "output is still +180.00 deg")
 
 
 def test_output_that_never_moves_fails():
     with pytest.raises(post.DataError, match="never leaves 6 deg and 1 dB"):
-        settle_ns(waveform(40, initial=FINAL))
+        settle_ns(waveform(40, initial=1))
+
+
+def test_output_that_settles_before_the_step_fails():
+    rows = rows_of(lambda time: 10 ** (-2 / 20) if time < 5 * PERIOD else 1)
+    with pytest.raises(post.DataError, match="reaches its final value before the control step"):
+        settle_ns(rows)
+
+
+def test_input_without_carrier_fails():
+    rows = [(time, control, 0.0, output) for time, control, _, output in waveform(40)]
+    with pytest.raises(post.DataError, match="the input has no carrier"):
+        settle_ns(rows)
 
 
 def uneven(text):
@@ -134,13 +250,13 @@ def uneven(text):
 
 def garbled(text):
     lines = text.splitlines(keepends=True)
-    lines[500] = " 1.0e-10 0.0 -\n"
+    lines[500] = " 1.0e-10 0.0 0.0 -\n"
     return "".join(lines)
 
 
 def not_a_number(text):
     lines = text.splitlines(keepends=True)
-    lines[600] = " ".join(lines[600].split()[:2] + ["nan"]) + "\n"
+    lines[600] = " ".join(lines[600].split()[:3] + ["nan"]) + "\n"
     return "".join(lines)
 
 
@@ -148,11 +264,13 @@ def not_a_number(text):
     (None, "transition_0_8.dat can't be read"),
     (lambda text: "", "transition_0_8.dat is empty"),
     (lambda text: text.splitlines()[0] + "\n", "holds 0 time points"),
-    (garbled, "line 501 is not 3 finite numbers"),
-    (not_a_number, "line 601 is not 3 finite numbers"),
+    (garbled, "line 501 is not 4 finite numbers"),
+    (not_a_number, "line 601 is not 4 finite numbers"),
     (uneven, "not on a uniform rising time grid"),
-    (lambda text: text.replace("control", "step", 1), "does not start with the header time control output"),
+    (lambda text: text.replace("control", "step", 1), "does not start with the header time control input output"),
+    (lambda text: text.replace(" input", "", 1), "does not start with the header time control input output"),
     (lambda text: "".join(text.splitlines(keepends=True)[:300]), "control column does not step from 0 to 1"),
+    (lambda text: "".join(text.splitlines(keepends=True)[:21]), "holds less than one carrier period"),
 ])
 def test_bad_data_file_fails_with_its_cause(folder, change, cause):
     text = data_text(waveform(40, 10 ** (-2 / 20)))
@@ -165,6 +283,27 @@ def test_bad_data_file_fails_with_its_cause(folder, change, cause):
     assert_fails_with(done, cause)
 
 
+@pytest.mark.parametrize("change, cause", [
+    (None, "transition_0_4_gain.dat can't be read"),
+    (lambda text: "", "transition_0_4_gain.dat is empty"),
+    (lambda text: text.splitlines()[0] + "\n", "holds 0 points, not the one AC point"),
+    (lambda text: text + text.splitlines()[1] + "\n", "holds 2 points, not the one AC point"),
+    (lambda text: text.replace("gain_imag", "gain", 1), "does not start with the header frequency gain_real gain_imag"),
+    (lambda text: text.replace("6.000000000000e+10", "5.700000000000e+10"), "line 2 is not 60 GHz and two finite numbers"),
+    (lambda text: text.rsplit(" ", 1)[0] + " nan\n", "line 2 is not 60 GHz and two finite numbers"),
+    (lambda text: text.rsplit(" ", 1)[0] + "\n", "line 2 is not 60 GHz and two finite numbers"),
+    (lambda text: gain_text(0j), "the AC gain of the target state is zero"),
+])
+def test_bad_gain_file_fails_with_its_cause(folder, change, cause):
+    write(folder, waveform(40), waveform(40))
+    path = folder / "transition_0_4_gain.dat"
+    if change:
+        path.write_text(change(path.read_text()))
+    else:
+        path.unlink()
+    assert_fails_with(run_script(folder), cause)
+
+
 def test_grid_without_whole_periods_fails():
     times = [index * PERIOD / 30.5 for index in range(200)]
     with pytest.raises(post.DataError, match="30.5000 samples per carrier period"):
@@ -172,16 +311,26 @@ def test_grid_without_whole_periods_fails():
 
 
 def test_stand_in_settles_as_its_control_filters():
-    # tests/cases/vector_modulator_transient.spice filters the signs with 100 ps and the codes with 200 ps.
-    # 0 to 8 turns the I sign, so the output is 1 - 2u with u = exp(-t / 100 ps), and it is within
-    # 1 dB once 1 - 2u >= 10^(-1/20) = 0.891251, u <= 0.054375, t = 100 ps * ln(18.3909) = 0.2912 ns.
-    # 0 to 4 hands the code from I to Q, so the output is u + j(1 - u) with u = exp(-t / 200 ps), and it is
-    # within 6 deg once u / (1 - u) <= tan(6 deg) = 0.105104, u <= 0.095108, t = 200 ps * ln(10.5143) = 0.4705 ns.
-    # Its magnitude is within 1 dB earlier, at u <= 0.1163. Each figure is read to within half a period.
+    # tests/cases/vector_modulator_transient.spice filters the signs with 100 ps and the codes with 200 ps, and its
+    # output is 2 * 40 mS * (25 ohm beside 20 fF) = 1.9314 - j0.3641 times the I input at code 127, as in the
+    # compression test. The AC point gives state 8 the negative of this and state 4 j times it.
+    # 0 to 8 turns the I sign, so the output is 1 - 2u with u = exp(-t / 100 ps). The 20 mV drive compresses the I path
+    # by 1 - 7.5 * 0.02^2 = 0.997, 0.026 dB under the AC gain, so it is within 1 dB once 0.997 (1 - 2u) >= 0.891251,
+    # u <= 0.053034, t = 100 ps * ln(18.856) = 0.2937 ns.
+    # 0 to 4 hands the code from I to Q, so the output is u + j(1 - u) with u = exp(-t / 200 ps), and it is within
+    # 6 deg once u / (1 - u) <= tan(6 deg) = 0.105104, u <= 0.095108, t = 200 ps * ln(10.5143) = 0.4705 ns.
+    # Its magnitude is within 1 dB earlier, at u <= 0.1163.
+    # The last window outside ends about half a period, 0.0083 ns, after the time at which its middle settles.
     job = runner.Job("transition_stand_in", Path("benches/transition.sp"), Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("settle_ns", "settle_0_to_8_ns", "settle_0_to_4_ns"),
                      post="python3 benches/transition_post.py")
     result = runner.run(job)
-    assert result.figures["settle_0_to_8_ns"] == pytest.approx(0.2912, abs=0.012)
-    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4705, abs=0.012)
+    assert post.read_gain(result.folder / "transition_0_8_gain.dat") == pytest.approx(-1.9314 + 0.3641j, abs=2e-4)
+    assert post.read_gain(result.folder / "transition_0_4_gain.dat") == pytest.approx(0.3641 + 1.9314j, abs=2e-4)
+    assert result.figures["settle_0_to_8_ns"] == pytest.approx(0.2937 + 0.0083, abs=0.003)
+    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4705 + 0.0083, abs=0.003)
     assert result.figures["settle_ns"] == result.figures["settle_0_to_4_ns"]
+    assert result.figures["end_0_to_8_deg"] == pytest.approx(0, abs=0.2)
+    assert result.figures["end_0_to_8_db"] == pytest.approx(20 * math.log10(0.997), abs=0.01)
+    assert result.figures["end_0_to_4_deg"] == pytest.approx(0, abs=0.2)
+    assert result.figures["end_0_to_4_db"] == pytest.approx(0, abs=0.01)
