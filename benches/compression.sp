@@ -62,16 +62,23 @@ foreach index 6 5 4 3 2 1 0
   let level = logic * bit(state_code_q[0], weight)
   alter vdq{$index} = level
 end
-* 32 points per carrier period, 6 periods kept after 6 periods of settling
+* 32 points per carrier period, 2 periods kept after 2 periods of settling
 let period = 1 / 60g
 let time_step = period / 32
-let start = 6 * period
-let stop = 12 * period
+let start = 2 * period
+let stop = 4 * period
+let kept = 2 * 32
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12
-* Each level costs about half a minute on the extracted cell, so the steps are dense only
+* Each level costs about 6 CPU-seconds on the extracted cell, so the steps are dense only
 * around the compression point and the lowest two give the small-signal gain.
+setplot new
+set results = $curplot
+let small_signal_db = 0
+let gain_db = 0
+let compression_db = 0
+let level = 0
 foreach power_dbm -40 -30 -18 -15 -13 -12 -11 -10 -9 -7 -5
   * The differential I amplitude gives the power into 100 ohm, and each input pin carries half of it.
   let amplitude = sqrt(2 * 100 * 1m * 10 ^ ($power_dbm / 10)) / 2
@@ -88,8 +95,22 @@ foreach power_dbm -40 -30 -18 -15 -13 -12 -11 -10 -9 -7 -5
   * Every level after the first is appended to the data file as a block under its own header.
   wrdata compression.dat input output
   set appendwrite
+  * gain over the kept periods, as the post script reads it
+  let rotation = exp(-j(2 * pi * 60g * time[0,kept - 1]))
+  let {$results}.gain_db = db(mean(output[0,kept - 1] * rotation) / mean(input[0,kept - 1] * rotation))
   destroy $uniform
   destroy $transient
+  setplot $results
+  if level = 0
+    let small_signal_db = gain_db
+  end
+  let compression_db = small_signal_db - gain_db
+  let level = level + 1
+  * No level after the first that is compressed by 1 dB moves the figure, so the sweep stops
+  * there. The margin keeps a level that the post script reads just under 1 dB from ending it.
+  if compression_db > 1.02
+    break
+  end
 end
 .endc
 

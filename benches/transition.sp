@@ -57,12 +57,12 @@ vstep control_step 0 pulse(0 1 0 20p 20p 1 2)
 .include ../cells/vector_modulator_states.inc
 define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
 let edge = 20p
-let delay = 200p
+let delay = 100p
 * 32 points per carrier period
 let time_step = 1 / (60g * 32)
-* A design that is still beyond the limits at the stop time fails in the post script rather
-* than reading short.
-let stop = 2n
+* The run ends 1 ns after the control step. A design that is still beyond the limits then fails
+* in the post script rather than reading short.
+let stop = 1.1n
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12

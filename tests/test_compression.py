@@ -193,3 +193,37 @@ def test_stand_in_compresses_as_its_cubic():
     assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=0.01)
     assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=0.05)
     assert result.figures["ip1db_dbm"] == pytest.approx(-11.397, abs=0.1)
+    # -11 dBm is the first level compressed by more than 1.02 dB, so the sweep ends there
+    assert len(post.read(result.folder / "compression.dat")) == 7
+
+
+def stand_in_compression_db(cubic, power_dbm):
+    """Compression of the stand-in with cubic in place of its 10, against its gain at -40 dBm."""
+    def fundamental(level_dbm):
+        return 1 - 0.75 * cubic * amplitude(level_dbm) ** 2
+    return -20 * math.log10(fundamental(power_dbm) / fundamental(-40))
+
+
+@pytest.mark.parametrize("cubic, levels", [(11.6, 7), (11.85, 6)])
+def test_sweep_ends_after_the_first_level_past_1_02_db(request, cubic, levels):
+    # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.009 dB, which ends no sweep, and with 11.85
+    # by 1.032 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
+    # The bench reads every drive level about 0.03 dB under its setting, so the figure is held to 0.05 dB
+    # as in the test above.
+    compression_12 = stand_in_compression_db(cubic, -12)
+    assert (compression_12 > 1.02) == (levels == 6)
+    assert 1 < compression_12 < 1.04
+    folder = ROOT / "build/tests" / request.node.path.stem / request.node.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    netlist = folder / "stand_in.spice"
+    text = (ROOT / "tests/cases/vector_modulator_transient.spice").read_text()
+    assert text.count("(1 - 10 * v(INIP, ININ) * v(INIP, ININ))") == 1
+    netlist.write_text(text.replace("(1 - 10 * v(INIP, ININ)", f"(1 - {cubic} * v(INIP, ININ)"))
+    job = runner.Job("compression_stop", Path("benches/compression.sp"), netlist, kit.corners()["tt"],
+                     figures=("ip1db_dbm",), post="python3 benches/compression_post.py")
+    result = runner.run(job, root=folder / "runs")
+    assert len(post.read(result.folder / "compression.dat")) == levels
+    compression_13 = stand_in_compression_db(cubic, -13)
+    expected = -13 + (1 - compression_13) / (compression_12 - compression_13)
+    assert result.figures["ip1db_dbm"] == pytest.approx(expected, abs=0.05)

@@ -321,6 +321,8 @@ def test_stand_in_settles_as_its_control_filters():
     # 6 deg once u / (1 - u) <= tan(6 deg) = 0.105104, u <= 0.095108, t = 200 ps * ln(10.5143) = 0.4705 ns.
     # Its magnitude is within 1 dB earlier, at u <= 0.1163.
     # The last window outside ends about half a period, 0.0083 ns, after the time at which its middle settles.
+    # The run's last window is centred 0.982 ns after the step, where the 0 to 4 step is still u = 0.0074 from its end,
+    # at -atan(u / (1 - u)) = -0.43 deg and 20 log10(|u + j(1 - u)|) = -0.064 dB.
     job = runner.Job("transition_stand_in", Path("benches/transition.sp"), Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("settle_ns", "settle_0_to_8_ns", "settle_0_to_4_ns"),
                      post="python3 benches/transition_post.py")
@@ -332,5 +334,5 @@ def test_stand_in_settles_as_its_control_filters():
     assert result.figures["settle_ns"] == result.figures["settle_0_to_4_ns"]
     assert result.figures["end_0_to_8_deg"] == pytest.approx(0, abs=0.2)
     assert result.figures["end_0_to_8_db"] == pytest.approx(20 * math.log10(0.997), abs=0.01)
-    assert result.figures["end_0_to_4_deg"] == pytest.approx(0, abs=0.2)
-    assert result.figures["end_0_to_4_db"] == pytest.approx(0, abs=0.01)
+    assert result.figures["end_0_to_4_deg"] == pytest.approx(-0.43, abs=0.2)
+    assert result.figures["end_0_to_4_db"] == pytest.approx(-0.064, abs=0.01)
