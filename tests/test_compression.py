@@ -37,8 +37,11 @@ GAIN = 1.6 * cmath.exp(-1j * math.radians(70))
 
 @pytest.fixture
 def folder(request):
-    # data files stay under build/, as every waveform of the project does
-    path = ROOT / "build/tests" / request.node.path.stem / request.node.name
+    # Data files stay under build/, as every waveform of the project does. The folder is named by the
+    # case's index and not its id, which holds the expected cause and would then be in every message.
+    callspec = getattr(request.node, "callspec", None)
+    case = "-".join(str(index) for index in callspec.indices.values()) if callspec else "case"
+    path = ROOT / "build/tests" / request.node.path.stem / request.node.originalname / case
     shutil.rmtree(path, ignore_errors=True)
     path.mkdir(parents=True)
     return path
@@ -205,7 +208,7 @@ def stand_in_compression_db(cubic, power_dbm):
 
 
 @pytest.mark.parametrize("cubic, levels", [(11.6, 7), (11.85, 6)])
-def test_sweep_ends_after_the_first_level_past_1_02_db(request, cubic, levels):
+def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
     # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.009 dB, which ends no sweep, and with 11.85
     # by 1.032 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
     # The bench reads every drive level about 0.03 dB under its setting, so the figure is held to 0.05 dB
@@ -213,9 +216,6 @@ def test_sweep_ends_after_the_first_level_past_1_02_db(request, cubic, levels):
     compression_12 = stand_in_compression_db(cubic, -12)
     assert (compression_12 > 1.02) == (levels == 6)
     assert 1 < compression_12 < 1.04
-    folder = ROOT / "build/tests" / request.node.path.stem / request.node.name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     netlist = folder / "stand_in.spice"
     text = (ROOT / "tests/cases/vector_modulator_transient.spice").read_text()
     assert text.count("(1 - 10 * v(INIP, ININ) * v(INIP, ININ))") == 1

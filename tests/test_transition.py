@@ -35,8 +35,11 @@ SETTLE_TAUS = math.log(0.9 / (1 - 10 ** (-1 / 20)))
 
 @pytest.fixture
 def folder(request):
-    # data files stay under build/, as every waveform of the project does
-    path = ROOT / "build/tests" / request.node.path.stem / request.node.name
+    # Data files stay under build/, as every waveform of the project does. The folder is named by the
+    # case's index and not its id, which holds the expected cause and would then be in every message.
+    callspec = getattr(request.node, "callspec", None)
+    case = "-".join(str(index) for index in callspec.indices.values()) if callspec else "case"
+    path = ROOT / "build/tests" / request.node.path.stem / request.node.originalname / case
     shutil.rmtree(path, ignore_errors=True)
     path.mkdir(parents=True)
     return path
@@ -202,10 +205,10 @@ def test_later_reading_of_the_ac_point_and_the_end_of_the_run_is_taken(folder, e
 
 
 @pytest.mark.parametrize("excursion, cause", [
-    (cmath.exp(1j * math.radians(6.01)), "output is still +6.01 deg and +0.000 dB"),
-    (cmath.exp(-1j * math.radians(6.01)), "output is still -6.01 deg and +0.000 dB"),
-    (10 ** (1.01 / 20), "output is still +0.00 deg and +1.010 dB"),
-    (10 ** (-1.01 / 20), "output is still +0.00 deg and -1.010 dB"),
+    (cmath.exp(1j * math.radians(6.01)), "output is still +6.01 deg"),
+    (cmath.exp(-1j * math.radians(6.01)), "output is still -6.01 deg"),
+    (10 ** (1.01 / 20), "deg and +1.010 dB from the final value of the AC point"),
+    (10 ** (-1.01 / 20), "deg and -1.010 dB from the final value of the AC point"),
 ])
 def test_output_beyond_the_limits_of_the_ac_point_at_the_end_fails(folder, excursion, cause):
     write(folder, waveform(PERIODS + 1, excursion), waveform(40))
