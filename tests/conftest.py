@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +14,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
     return ROOT
+
+
+@pytest.fixture
+def folder(request):
+    # Data files stay under build/, as every waveform of the project does. The folder is named by the
+    # case's index and not its id, which holds the expected cause and would then be in every message.
+    callspec = getattr(request.node, "callspec", None)
+    case = "-".join(str(index) for index in callspec.indices.values()) if callspec else "case"
+    path = ROOT / "build/tests" / request.node.path.stem / request.node.originalname / case
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
 
 
 @pytest.fixture

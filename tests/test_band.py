@@ -2,7 +2,6 @@ import cmath
 import importlib.util
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,15 +19,6 @@ FREQUENCIES_GHZ = (57, 60, 63, 66)
 specification = importlib.util.spec_from_file_location("states_post", SCRIPT)
 post = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(post)
-
-
-@pytest.fixture
-def folder(request):
-    # data files stay under build/, as every waveform of the project does
-    path = ROOT / "build/tests" / request.node.path.stem / request.node.name
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
 
 
 def ideal():

@@ -2,7 +2,6 @@ import cmath
 import importlib.util
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,18 +30,6 @@ INPUT = -0.02j
 GAIN = FINAL / INPUT
 # the output is within 1 dB of its final value once 0.9 exp(-t / tau) <= 1 - 10^(-1/20)
 SETTLE_TAUS = math.log(0.9 / (1 - 10 ** (-1 / 20)))
-
-
-@pytest.fixture
-def folder(request):
-    # Data files stay under build/, as every waveform of the project does. The folder is named by the
-    # case's index and not its id, which holds the expected cause and would then be in every message.
-    callspec = getattr(request.node, "callspec", None)
-    case = "-".join(str(index) for index in callspec.indices.values()) if callspec else "case"
-    path = ROOT / "build/tests" / request.node.path.stem / request.node.originalname / case
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
 
 
 def rows_of(amplitude, periods=PERIODS, samples=SAMPLES):
