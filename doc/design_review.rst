@@ -1,7 +1,10 @@
 Design review
 =============
 
-This table follows the findings of the design review of the plan and the cases of the second review, and says how the project answers each one. A test or run named as not built yet comes with a later step, and its item stands in signoff/pending until then.
+These tables follow the findings of the design review and say how the project answers each one. The numbers are those of the design review. Row S1 is a case of the second review of the plan. A test or run named as not built yet comes with a later step, and its item stands in signoff/pending until then.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +58,109 @@ This table follows the findings of the design review of the plan and the cases o
      - minor
      - The stack is restated from the hand calculation and a simulation of the 45 degree state at full scale.
      - tests/test_hand.py compares each node of the stack with benches/stack.sp at tt. The safe-operating-area check at every corner is not built yet.
-   * - 8
+   * - S1
      - The sign inputs need about 2.5 V, which the 1.2 V control logic cannot drive (second review, case 1)
      - Quad bases driven directly at 1.2 V and 0.8 V put the input pair collectors at 0.33 V and the tail at 0.25 V, and the gain of state 0 at tt fell from +4.35 dB to -12.1 dB (one run of the schematic with the sign driver removed and the quad bases as ports).
      - serious
      - SI and SQ are 1.2 V logic inputs. The sign driver inside the cell (lv nmos pair, hv nmos cascodes, rppd loads and npn13G2 followers) makes the quad base levels from VDD, so its area, supply current and settling are in the cell's rows.
      - benches/states.sp drives SI and SQ at 0 and 1.2 V, and the project's row sign_logic_levels holds peak_gain with the logic 10% low. tests/test_hand.py compares the quad base levels with the hand calculation.
+
+Review of the plan changes after the first sign-off
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 8
+     - The CI budget does not close on 2 cores with the split alone
+     - A design that meets 20 dB runs 12 to 16 codes in each of the 35 range runs, and the transition and compression benches took about 50 of the first run's 146 CPU-minutes, 65 to 85 minutes on 2 cores before install and tests.
+     - serious
+     - The states and range benches are split, and every bench's CPU time is measured and cut where it lies. The AC benches save only the vectors that they read and go straight to gmin stepping away from 27 C. The transition run ends 1 ns after the step and the compression sweep stops after the first level past 1 dB.
+     - The clean-clone runs of .ci/run under ``taskset -c 0,1`` and on 8 cores with every range run sweeping 16 codes, whose times stand in section CI of the design document.
+   * - 9
+     - The safe-operating-area check loses its worst states
+     - The low codes are the worst case for the quads. At code 1 on the schematic at tt the quad VCE reads 1.51 V at 27 C and 1.66 V at -40 C, against the 1.6 V rating, and no bench runs every state.
+     - serious
+     - An operating-point sweep of all 256 states at every corner and at -40 and 125 C, as a command bench of the sign-off with its own row, which fails when a state is missing.
+     - Not built yet (check safe_operating_area). The row stands in signoff/pending.
+   * - 10
+     - The wiring check missed control_range and could never gate CI
+     - 1 Ohm of emitter wire costs about 0.5 dB at code 0 and 0.1 dB at code 10, so the range shrinks unseen.
+     - serious
+     - The build writes the project's own extracted netlist with the HBT wire resistance and RF net inductance, and every row, sample and fault runs on it.
+     - Not built yet (step own extracted netlist, check inductance).
+   * - 11
+     - Several optimiser workers duplicate trials and void the baseline
+     - Two workers with one seed propose the same points, the trial count is per process, and a dead worker leaves its trial running.
+     - serious
+     - Workers seeded from the study seed and their index, a total trial count, heartbeats, a second named study for the baseline, and a failed trial that returns its area with a violation.
+     - Not built yet (step optimise).
+   * - 12
+     - The nearest-edge rule can split OUTP and OUTN
+     - Load resistors that straddle the midline send OUTP to one edge and OUTN to the other.
+     - minor
+     - One edge for each differential pair, and RF routes kept out of the DAC arrays and the decoupling.
+     - Not built yet (step layout stages, with a test that no RF wire overlaps a DAC array or the decoupling).
+   * - 13
+     - DAC faults are seen only by control_range
+     - I DAC bit 3 sources at twice their width, and Q DAC bit 2 switch with drain and gate exchanged, each moved only the control range.
+     - serious
+     - Both are [[fault]] entries with fails = "spec:control_range". Each patch carries the fault through the device list and the layout generator, so LVS passes and the extracted netlist holds it. At tt on the extracted cell with the rounded table they took the range from 9.73 dB to 5.67 dB and 6.02 dB (range bench through the project's runner).
+     - The fault entries dac_bit_weight and dac_switch_miswired, pending until control_range passes on the clean design.
+   * - 14
+     - Two further survivors move no row
+     - The I sign keeper with drain and gate exchanged loads VREF, and one I quad device at Nx 4 moves nothing.
+     - minor
+     - Each stands in signoff/pending until a row or check sees it, or a measurement shows that it cannot change a figure of the specification.
+     - The pending rows ilisize:review:sign_keeper_miswired and ilisize:review:quad_emitter_asymmetry.
+
+Layout and code review after the first sign-off
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 15
+     - The transition bench reads slow settling as fast
+     - An output that follows 1 - 0.9 exp(-t/10 ns) printed settle_ns = 1.37 and passed, because the final value came from the end of the same 2 ns run.
+     - serious
+     - The final value of each step comes from an AC point of the target state at its own operating point, and a run still beyond 6 degrees or 1 dB of it at its end fails.
+     - tests/test_transition.py, where the 10 ns case fails in a 2 ns run and reads 21.13 ns in a 30 ns one, and a 1 ns case reads its settle time within 2%.
+   * - 16
+     - The runner loses jobs and failures
+     - Two jobs with one name shared a folder, a failure that was not the runner's own error escaped the pool, and seed 0 was written as seed 1.
+     - serious
+     - Duplicate names are refused before any job starts, every exception is collected, and a seed is written as given or refused when ngspice cannot take it.
+     - tests/test_runner.py, one case for each.
+   * - 17
+     - Two tests can pass on nothing
+     - The strip-width test passed when the generator returned no strips, and the states bench test compared the post script with itself.
+     - serious
+     - The strip test asserts that its list is not empty and checks the drain across the via, and the states bench test holds the stand-in's figures to hand-worked numbers.
+     - tests/test_layout.py and tests/test_states_bench.py, each with its bug planted in a copy by tests/planted.py.
+   * - 18
+     - The RF inputs are long, narrow and unequal
+     - INIP runs 75.4 um and ININ 62.6 um on 0.3 um Metal3, about 25 and 21 Ohm of base resistance that the extraction leaves out.
+     - serious
+     - Ports at their devices, equal and wide P and N lines, and the project's own extracted netlist with the wire resistance at the device terminals.
+     - Not built yet (steps layout stages and own extracted netlist).
+   * - 19
+     - The sign states see different collector links
+     - i_collector_p reaches its two quads over 8.7 and 17.2 um, so the two signs differ in gain.
+     - serious
+     - Each pair collector equally far from both of its quads.
+     - Not built yet (step layout stages).
