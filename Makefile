@@ -7,7 +7,7 @@ CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
 SOURCES := $(wildcard ilisize/*.py) pyproject.toml
 
-.PHONY: all netlist layout table signoff test clean
+.PHONY: all netlist layout table characterise signoff test clean
 
 all: signoff
 
@@ -33,6 +33,10 @@ table: $(VENV)/installed
 
 build/table/$(CELL)_states.csv: $(SIZES) $(SOURCES) $(VENV)/installed
 	$(ILISIZE) table --sizes $(SIZES) --out build/table
+
+# The characterisation is its own step and never a prerequisite, so a build never sweeps the kit again.
+characterise: $(VENV)/installed
+	$(ILISIZE) characterise
 
 signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/table/$(CELL)_states.csv
 	signoff run signoff/$(CELL).toml

@@ -26,6 +26,31 @@ def layout(arguments):
     print(f"{arguments.out}: {outline['width']:g} um by {outline['height']:g} um, {outline['area']:g} um2")
 
 
+def characterise(arguments):
+    from . import characterise as module
+    command = "ilisize characterise"
+    for name in ("corner", "nx", "vce"):
+        command += "".join(f" --{name} {value}" for value in getattr(arguments, name) or ())
+    if arguments.workers:
+        command += f" --workers {arguments.workers}"
+    if arguments.timing:
+        command += " --timing"
+    if arguments.table != module.TABLE.as_posix():
+        command += f" --table {arguments.table}"
+    if arguments.plot != module.PLOT.as_posix():
+        command += f" --plot {arguments.plot}"
+    rows, entries, timings = module.characterise(arguments.table, None if arguments.plot == "none" else arguments.plot,
+                                                 arguments.corner, tuple(arguments.nx or module.SIZES),
+                                                 tuple(arguments.vce or module.COLLECTOR_EMITTER_V), arguments.workers,
+                                                 arguments.timing, command=command)
+    print(module.summary(entries))
+    for workers, seconds in timings:
+        print(f"{len(entries)} jobs on {workers} worker{'s' if workers > 1 else ''}: {seconds:.1f} s")
+    if len(timings) == 2:
+        print(f"ratio of wall times, 1 worker to {timings[1][0]}: {timings[0][1] / timings[1][1]:.2f}")
+    print(f"{arguments.table}: {len(rows)} rows")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ilisize", description="Sizes, lays out and signs off the SG13G2 vector modulator.")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -41,6 +66,15 @@ def main(argv=None):
     step.add_argument("--sizes", default=SIZES)
     step.add_argument("--out", default=f"build/gds/{CELL}.gds")
     step.set_defaults(run=layout)
+    step = steps.add_parser("characterise", help="sweep npn13G2 collector current and write fT and fmax against current density")
+    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated for more (default all)")
+    step.add_argument("--nx", type=int, action="append", help="emitter count, repeated for more (default 1, 2 and 4)")
+    step.add_argument("--vce", type=float, action="append", help="collector-emitter voltage, repeated (default 0.8 and 1.2)")
+    step.add_argument("--workers", type=int, help="jobs at once (default the cores this process may use)")
+    step.add_argument("--timing", action="store_true", help="run the same jobs on 1 worker first and report both wall times")
+    step.add_argument("--table", default="characterisation/npn13g2.csv")
+    step.add_argument("--plot", default="characterisation/npn13g2.png", help="path of the PNG, or none")
+    step.set_defaults(run=characterise)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
