@@ -69,6 +69,69 @@ The keeper is a long lv nmos that holds about 1 uA in each tail. Without it, a t
 
 The sign driver keeps every lv device under 1.2 V. Its lv pair switches between the logic input and VLOGIC, about 0.9 V, so a 1.2 V logic 1 takes all the current and a logic 0 leaves it to the other side. The hv cascodes, with their gates on VB, take the drain voltage up to the loads at VDD. They are 6 um wide so that their sources sit high enough to leave the conducting lv device out of deep triode. With 2 um cascodes the side that VLOGIC drives still took part of the current when SI was high, and the quad drive fell to 0.25 V in one direction against 0.38 V in the other, in a sweep of the cascode width on the schematic at tt through the project's runner. The followers shift the drive nodes down by one VBE to the quad bases, and see at most about 1.3 V from collector to emitter, under the 1.6 V rating of npn13G2.
 
+Characterisation
+----------------
+
+``ilisize characterise`` sweeps the collector current of npn13G2 at Nx = 1, 2 and 4, at VCE of 0.8 V and 1.2 V and at the five corners, and reads fT from h21 and fmax from Mason's U in their 20 dB per decade regions (doc/characterisation.rst). Current density is the collector current over Nx times the 0.07 um by 0.9 um emitter of the SG13G2 Process Specification (section 3.1). The table gives the density of the greatest fT and fmax of each sweep, a point of a grid of 24 a decade, from characterisation/npn13g2.csv as ``make characterise`` wrote it with the code of commit ffd09ca. The two corners that share an HBT section give the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Nx
+     - peak fT at 0.8 V and 1.2 V (mA/um2)
+     - peak fmax at 0.8 V and 1.2 V (mA/um2)
+     - fT and fmax at 1.2 V (GHz)
+   * - tt
+     - 1
+     - 38.3, 42.2
+     - 31.6, 42.2
+     - 352, 460
+   * - tt
+     - 2
+     - 38.3, 42.2
+     - 31.6, 42.2
+     - 353, 458
+   * - tt
+     - 4
+     - 38.3, 42.2
+     - 31.6, 42.2
+     - 353, 456
+   * - hbt_wcs_res_wcs and hbt_wcs_res_bcs
+     - 1
+     - 34.8, 42.2
+     - 28.7, 38.3
+     - 295, 362
+   * - hbt_wcs_res_wcs and hbt_wcs_res_bcs
+     - 2
+     - 34.8, 42.2
+     - 28.7, 38.3
+     - 295, 362
+   * - hbt_wcs_res_wcs and hbt_wcs_res_bcs
+     - 4
+     - 34.8, 42.2
+     - 28.7, 38.3
+     - 295, 361
+   * - hbt_bcs_res_bcs and hbt_bcs_res_wcs
+     - 1
+     - 42.2, 42.2
+     - 38.3, 46.4
+     - 428, 598
+   * - hbt_bcs_res_bcs and hbt_bcs_res_wcs
+     - 2
+     - 38.3, 42.2
+     - 34.8, 42.2
+     - 428, 595
+   * - hbt_bcs_res_bcs and hbt_bcs_res_wcs
+     - 4
+     - 38.3, 42.2
+     - 34.8, 42.2
+     - 428, 591
+
+The input pair of the first sizes carries 3.21 mA at Nx = 4, 12.7 mA/um2, well below the peak, where fT is about 290 GHz at tt.
+
+The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize characterise --timing`` with the code of commit ffd09ca under ``taskset -c 2-7``, where all cores means 6, took 15.7, 17.7 and 16.3 s on 1 worker and 4.5, 4.3 and 3.8 s on 6 workers, ratios of 3.50, 4.10 and 4.30. Other simulations shared those cores during all three runs. CI runs the reduced sweep of tt and Nx = 4 at both voltages as a test.
+
 First sizes
 -----------
 
@@ -151,7 +214,7 @@ Both stay well under the 15 mA of the specification.
 Layout
 ------
 
-``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, five rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
+``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, three rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
 
 Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. The switch fingers stay one unit wide because a wider finger would carry more current than the 0.16 um Metal1 strips of the kit PCell take.
 
@@ -167,24 +230,113 @@ All benches drive the cell as the measurement conditions of the specification sa
      - what it runs
      - figures
    * - benches/states.sp
-     - one operating point and one AC point at 60 GHz a state, amplitude code by amplitude code, stopping after the first code that misses the phase_rms or gain_rms limit
-     - phase_rms_deg, gain_rms_db, peak_gain_db, control_range_db, supply_ma
+     - one operating point and one AC point at 60 GHz for each of the 16 phase states of the top amplitude code
+     - phase_rms_deg, gain_rms_db, peak_gain_db, supply_ma
+   * - benches/range.sp
+     - the same point for the amplitude codes from the top down, 16 phase states each, stopping after the first code that misses the phase_rms or gain_rms limit
+     - control_range_db
    * - benches/band.sp
      - the 16 phase states of code 0 at 57, 60, 63 and 66 GHz
      - phase_rms_max_deg
    * - benches/transition.sp
-     - transients at 60 GHz across the control steps from state 0 to 8 and 0 to 4
+     - an AC point at 60 GHz of each target state at its own operating point, then a transient at 60 GHz across the control steps from state 0 to 8 and 0 to 4 that ends 1 ns after the step
      - settle_ns
    * - benches/compression.sp
-     - transients of state 0 at eleven drive levels from -40 to -5 dBm
+     - transients of state 0 at drive levels from -40 dBm up, two carrier periods kept after two of settling, stopping after the first level compressed by more than 1.02 dB
      - ip1db_dbm
    * - benches/stack.sp
      - the operating point of the 45 degree state at full scale, for the hand calculation
      - node voltages and supply current
 
-No state after the first code that misses a limit counts towards the control range, so the states bench stops there. The supply figure is the largest current of the states it runs. Those always include the 16 states of code 0, and every other state has DAC codes no larger at its phase (tests/test_table.py checks this of the table), so no state that it leaves out draws more.
+The states and range benches share their drive, load and solver settings (benches/ac_fixture.inc) and the point that they solve for each state (benches/state_point.inc), and one post script computes every figure from the complex gains. The rows that need only the top code, with their temperature, logic level and fault runs, therefore never pay for the lower codes. No state after the first code that misses a limit counts towards the control range, so the range bench stops there, and the post script refuses a run that stopped at a code that meets both limits.
 
-Three solver settings keep the extracted cell inside the time of CI. KLU gave the same gains to nine digits as the default solver, in a tenth of the time. A nodeset on VREF, VB and VLOGIC starts each operating point with the DAC sources on, where the default guess of 0 V left the nodes between the open switches and the sources floating and sent ngspice into gmin stepping. The states and band benches also tighten reltol to 1e-4, without which some operating points at 125 C failed outright. On the extracted cell at tt, one states run took 62 s, where an earlier form of the bench without the nodeset, which also swept all 256 states in a dc sweep for the supply current, took 586 s (both runs on the same extracted netlist through the project's runner).
+The supply figure is the largest current of the 16 states of the top code. Every other state has DAC codes no larger at its phase (tests/test_table.py checks this of the table), so no state of a lower code draws more.
+
+Five solver settings in benches/ac_fixture.inc keep the extracted cell inside the time of CI. KLU gave the same gains to nine digits as the default solver, in a tenth of the time. A nodeset on VREF, VB and VLOGIC starts each operating point with the DAC sources on, where the default guess of 0 V left the nodes between the open switches and the sources floating and sent ngspice into gmin stepping. No other node is set, because a guess of 1.6 V at the four collectors, within 10 mV of their solution, sent most states at 27 C into gmin stepping. reltol is 1e-4, without which some operating points at 125 C failed outright. Only the vectors that the benches read are saved, since storing all 3,705 nodes and branches of the extracted cell took nearly a third of the time of a state at 27 C. Away from 27 C the operating point goes straight to gmin stepping (option noopiter). ngspice starts and limits each HBT's base-emitter voltage at a value worked out from its saturation current at 27 C, so at -40 and 125 C the direct Newton iteration failed at every state after up to 100 iterations, and gmin stepping starts from zero either way.
+
+Each operating point costs about 15 Newton iterations from a cold start. ngspice rebuilds the matrix and the solution for every analysis in a control loop, so the order of the states and any solution of the state before are lost, and no control command sets a nodeset. The table gives the CPU time of each AC bench before and after the last two settings, from single runs through the project's runner on the same extracted netlist. Every gain, phase and supply current was the same in both forms, for all 256 states at tt at 27, 125 and -40 C and at hbt_bcs_res_bcs and hbt_wcs_res_bcs at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and condition
+     - states
+     - CPU before
+     - CPU after
+   * - states, tt, 27 C
+     - 16
+     - 6.6 s
+     - 5.3 s
+   * - states, tt, 125 C
+     - 16
+     - 38.4 s
+     - 26.3 s
+   * - states, tt, -40 C
+     - 16
+     - 26.1 s
+     - 13.0 s
+   * - range, tt, 27 C
+     - 128
+     - 42.8 s
+     - 31.7 s
+   * - band, tt, 27 C
+     - 16
+     - 8.2 s
+     - 5.7 s
+
+A state at 27 C then costs about 0.27 CPU-s, of which 143 ms are Newton iterations, 25 ms the two orderings of the operating point and the AC matrix, 15 ms the AC solution and about 80 ms the rebuild of each analysis. A run also spends about 2 s reading the netlist and the models.
+
+Transient benches
+~~~~~~~~~~~~~~~~~
+
+The transition bench takes the final value of each step from an AC point at 60 GHz of the target state at its own operating point, run in the same deck before the transient. The final output carrier is that gain times the carrier of the transient's own differential I input. The settle time runs from the midpoint of the control step to the end of the last one-period window, slid one sample at a time, whose carrier lies beyond 6 degrees or 1 dB of the final value. It is also read against the last window of the run, and the later reading is the figure, because the AC point is small-signal and sees the slow nodes already settled. A run whose output is still beyond 6 degrees or 1 dB of the AC value at its end fails. The transient ends 1 ns after the step, so a design that settles later fails the row rather than reading short. An earlier form of the bench ran to 2 ns and took the final value from its own last ten carrier periods, so an output that followed 1 - 0.9 exp(-t/10 ns) read 1.37 ns and passed.
+
+The drive of the transition bench is 20 mV peak differential, so its gain should match the AC gain. At tt on the extracted cell, at the end of the run, it lies 0.42 degrees and 0.074 dB below the AC gain for the step to state 8, and 0.28 degrees and 0.11 dB below for the step to state 4. With 24 and 16 points a carrier period the first gap grew to 1.03 degrees and 0.14 dB and to 2.63 degrees and 0.36 dB, so most of it is integration error, and the bench keeps 32 points a period.
+
+The compression bench keeps two carrier periods of each level after two of settling and stops after the first level that it reads more than 1.02 dB under the lowest, since no later level moves the figure. At tt the sweep ends at -11 dBm after seven levels, and at hbt_bcs_res_wcs at -13 dBm after five.
+
+The table compares the benches of commit b68da6c with those of commit d3b40ee, each run once through the project's runner on the same extracted netlist, with the CPU time of the ngspice run. The settle times changed with the final value and not with the shorter run. The bench of commit d374eb0, with the AC point and the old 2 ns run, read 0.3119 ns and 0.3489 ns, the same as the shorter run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - figure before
+     - figure after
+     - CPU before
+     - CPU after
+   * - transition
+     - tt
+     - 0.307 ns
+     - 0.312 ns
+     - 271 s
+     - 161 s
+   * - transition
+     - hbt_wcs_res_wcs
+     - 0.340 ns
+     - 0.349 ns
+     - 267 s
+     - 145 s
+   * - compression
+     - tt
+     - -11.92 dBm
+     - -11.94 dBm
+     - 191 s
+     - 52 s
+   * - compression
+     - hbt_bcs_res_wcs
+     - -13.53 dBm
+     - -13.53 dBm
+     - 188 s
+     - 41 s
+
+Simulation runner
+-----------------
+
+The project's own simulations (the hand calculation's stack, the bench tests and the studies) go through ilisize/runner.py. Each job runs as one single-threaded ngspice process in a folder of its own, beside a copy of the kit's .spiceinit, and the pool runs as many jobs at once as there are cores that the process may use, so a run under ``taskset`` starts no more jobs than it has cores. Jobs with the same name are refused before any job starts, because they would share a folder and a result. Every failure of every job, whatever raised it, goes into one report.
+
+A seed is written into the deck as given. A probe deck with ``.option seed`` showed that ngspice 45 skips seed 0, negative seeds and seeds from 2147483648 to 4294967295 with only a warning and runs them at seed 1, and wraps larger seeds onto smaller ones. The runner therefore refuses any seed that is not a whole number from 1 to 2147483647.
 
 Sign-off
 --------
