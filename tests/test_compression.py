@@ -2,7 +2,6 @@ import cmath
 import importlib.util
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -33,18 +32,6 @@ PERIOD = 1 / 60e9
 SAMPLES = 32
 PERIODS = 10
 GAIN = 1.6 * cmath.exp(-1j * math.radians(70))
-
-
-@pytest.fixture
-def folder(request):
-    # Data files stay under build/, as every waveform of the project does. The folder is named by the
-    # case's index and not its id, which holds the expected cause and would then be in every message.
-    callspec = getattr(request.node, "callspec", None)
-    case = "-".join(str(index) for index in callspec.indices.values()) if callspec else "case"
-    path = ROOT / "build/tests" / request.node.path.stem / request.node.originalname / case
-    shutil.rmtree(path, ignore_errors=True)
-    path.mkdir(parents=True)
-    return path
 
 
 def amplitude(power_dbm):
