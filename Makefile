@@ -7,7 +7,7 @@ CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
 SOURCES := $(wildcard ilisize/*.py) pyproject.toml
 
-.PHONY: all netlist layout table characterise signoff test clean
+.PHONY: all netlist layout table characterise size signoff test clean
 
 all: signoff
 
@@ -37,6 +37,10 @@ build/table/$(CELL)_states.csv: $(SIZES) $(SOURCES) $(VENV)/installed
 # The characterisation is its own step and never a prerequisite, so a build never sweeps the kit again.
 characterise: $(VENV)/installed
 	$(ILISIZE) characterise
+
+# The first sizing is its own step and never a prerequisite, so a build never overwrites sizes changed since.
+size: $(VENV)/installed
+	$(ILISIZE) size --out $(SIZES)
 
 signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/table/$(CELL)_states.csv
 	signoff run signoff/$(CELL).toml

@@ -51,6 +51,17 @@ def characterise(arguments):
     print(f"{arguments.table}: {len(rows)} rows")
 
 
+def size(arguments):
+    from . import size as module
+    command = "ilisize size"
+    for name, default in (("table", module.TABLE), ("limits", module.LIMITS), ("out", module.OUT)):
+        if getattr(arguments, name) != default.as_posix():
+            command += f" --{name} {getattr(arguments, name)}"
+    found = module.write(arguments.table, arguments.limits, arguments.out, command)
+    print(module.summary(found))
+    print(arguments.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ilisize", description="Sizes, lays out and signs off the SG13G2 vector modulator.")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -75,6 +86,11 @@ def main(argv=None):
     step.add_argument("--table", default="characterisation/npn13g2.csv")
     step.add_argument("--plot", default="characterisation/npn13g2.png", help="path of the PNG, or none")
     step.set_defaults(run=characterise)
+    step = steps.add_parser("size", help="write the first sizes from the characterisation and the limits")
+    step.add_argument("--table", default="characterisation/npn13g2.csv")
+    step.add_argument("--limits", default="signoff/vector_modulator.limits.toml")
+    step.add_argument("--out", default=SIZES)
+    step.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
