@@ -93,8 +93,6 @@ SUPPLY_CAPACITOR_UM = 20.0
 QUANTISATION_SHARE = 0.25
 DAC_MATCHING_SHARE = 0.25
 SPREAD_SIGMAS = 3
-UNIT_GROWTH = 1.25
-UNIT_GROWTH_STEPS = 10
 KEEPER_A = 1e-6
 LENGTH_STEP_UM = 0.1
 LOAD_LENGTH_STEP_UM = 0.01
@@ -639,6 +637,13 @@ def state_errors(magnitude, phase):
             NEPER_DB * math.sqrt(1 / 8 * (magnitude**2 + phase**2)))
 
 
+def dac_matching(found):
+    """The expected RMS phase (deg) and gain (dB) error over the 16 phase states from the two DACs alone, which differ
+    by the square root of 2 times the spread of one."""
+    magnitude, phase = found.parts["dac"]
+    return state_errors(math.sqrt(2) * magnitude / NEPER_DB, math.radians(math.sqrt(2) * phase))
+
+
 def quantisation(bits, amplitude):
     """RMS phase (deg) and gain (dB) error of a vector of relative size amplitude rounded to the DAC's grid: the part of
     the rounding error across the vector, 1/sqrt(12) LSB, over its length."""
@@ -723,12 +728,12 @@ class Sizing:
     spreads: dict
 
 
-def _sizes(bits, unit_width, unit_length, pair_nx, quad_nx, load, reference_length, divider, base_length, sign, decoupling):
+def _sizes(bits, unit_width, pair_nx, quad_nx, load, reference_length, divider, base_length, sign, decoupling):
     return {
         "input_pair": {"nx": pair_nx},
         "quad": {"nx": quad_nx},
         "load": load,
-        "dac": {"bits": bits, "unit_length": unit_length, "segment_units": SEGMENT_UNITS, "switch_width": unit_width,
+        "dac": {"bits": bits, "unit_length": UNIT_LENGTH_UM, "segment_units": SEGMENT_UNITS, "switch_width": unit_width,
                 "switch_length": SWITCH_LENGTH_UM, **KEEPER, "unit_width": {"i": unit_width, "q": unit_width}},
         "reference": {"diode_width": round(REFERENCE_UNITS * unit_width, 6), "diode_fingers": REFERENCE_UNITS,
                       "width": REFERENCE_WIDTH_UM, "length": reference_length},
@@ -761,7 +766,7 @@ def size(table_rows, limits, table_name="characterisation table"):
     target = SUPPLY_SHARE * supply_limit(limits)
     unit_width = 2.0
     for _ in range(6):
-        trial = _trial(table, corners, bits, unit_width, UNIT_LENGTH_UM, density, vdd, unit)
+        trial = _trial(table, corners, bits, unit_width, density, vdd, unit)
         supply = greatest(supply_current(trial, corner, diagonal) for corner in corners.values())
         unit_width *= target / supply
     unit_width = snap(unit_width, WIDTH_STEP_UM)
@@ -784,26 +789,9 @@ def _size(table, limits, bits, unit_width, density):
     amplitude = 10 ** (-limits.rows["control_range"]["min"] / 20)
     low_code = round((2**bits - 1) * amplitude)
     diagonal = diagonal_code(bits)
-    sizes = _trial(table, corners, bits, unit_width, UNIT_LENGTH_UM, density, vdd, unit)
 
-    # The DAC unit grows at the same W/L, so at the same current and gate voltage, until the spread of the two DACs
-    # fits its share of the phase_rms and gain_rms limits at the bottom of the range.
-    for step in range(UNIT_GROWTH_STEPS):
-        scale = UNIT_GROWTH**step
-        sizes = _trial(table, corners, bits, snap(unit_width * scale, WIDTH_STEP_UM),
-                       snap(UNIT_LENGTH_UM * scale, LENGTH_STEP_UM), density, vdd, unit)
-        found_low = spread(sizes, table, low_code, "tt", typical)
-        dac_phase, dac_gain = state_errors(math.sqrt(2) * found_low.parts["dac"][0] / NEPER_DB,
-                                           math.radians(math.sqrt(2) * found_low.parts["dac"][1]))
-        if (SPREAD_SIGMAS * dac_phase <= DAC_MATCHING_SHARE * phase_limit
-                and SPREAD_SIGMAS * dac_gain <= DAC_MATCHING_SHARE * gain_limit):
-            break
-    else:
-        fail(f"no DAC unit up to {UNIT_GROWTH ** (UNIT_GROWTH_STEPS - 1):.3g} times {unit_width:g} um by "
-             f"{UNIT_LENGTH_UM:g} um keeps its mismatch at code {low_code} within {DAC_MATCHING_SHARE:.0%} of the "
-             f"phase_rms and gain_rms limits")
-    sizes = sizes_module.check(sizes, "first sizes")
-
+    sizes = sizes_module.check(_trial(table, corners, bits, unit_width, density, vdd, unit), "first sizes")
+    found_low = spread(sizes, table, low_code, "tt", typical)
     found_full = spread(sizes, table, 2**bits - 1, "tt", typical)
     top = stack(sizes, table, "tt", typical, 2**bits - 1, 0)
     pair = conducting(table, "tt", typical["hbt"], sizes["input_pair"]["nx"], top["collector_i_v"] - top["tail_i_v"],
@@ -814,7 +802,7 @@ def _size(table, limits, bits, unit_width, density):
                "bits": bits, "low_code": low_code, "diagonal_code": diagonal, "peak_ft_density_ma_um2": density * 1e3,
                "unit_current_ua": unit_current(sizes, typical) * 1e6,
                "full_scale_ma": unit_current(sizes, typical) * (2**bits - 1) * 1e3,
-               "quantisation": quantisation(bits, amplitude), "dac_matching": (dac_phase, dac_gain)}
+               "quantisation": quantisation(bits, amplitude), "dac_matching": dac_matching(found_low)}
     checks = []
     gains = {}
     for name, corner in corners.items():
@@ -836,6 +824,11 @@ def _size(table, limits, bits, unit_width, density):
                         "current from VDD with both DACs at the code of the 45 degree states"))
     checks.append(Check("core_area", "drawn cell", placed_area(sizes), limits.rows["core_area"]["max"], "um2", "at most",
                         "decoupling capacitors and DAC gates alone, a lower bound of the drawn area"))
+    for index, (name, limit, unit_name) in enumerate((("phase_rms", phase_limit, "deg"), ("gain_rms", gain_limit, "dB"))):
+        checks.append(Check(f"DAC matching, {name}", "tt", SPREAD_SIGMAS * figures["dac_matching"][index],
+                            DAC_MATCHING_SHARE * limit, unit_name, "at most",
+                            f"{SPREAD_SIGMAS} sigma of the RMS error at code {low_code} from the mismatch of the two DACs, "
+                            f"against {DAC_MATCHING_SHARE:.0%} of the limit"))
     magnitude, phase = difference_spread(found_low)
     figures["mismatch"] = state_errors(magnitude, phase)
     checks.append(Check("phase_rms", "tt", figures["mismatch"][0], phase_limit, "deg", "at most",
@@ -862,12 +855,11 @@ def quad_clearance(follower_vbe):
     return -vbe_change_per_k(follower_vbe) * (HOT_C - CHARACTERISED_C) + CLEARANCE_SPARE_V
 
 
-def _trial(table, corners, bits, unit_width, unit_length, density, vdd, unit):
+def _trial(table, corners, bits, unit_width, density, vdd, unit):
     """The sizes that follow from a DAC unit: emitter counts, loads, reference, bias network, sign driver and
     decoupling."""
     full = 2**bits - 1
-    # a longer unit of the same W/L carries the same current
-    diode_share = UNIT_DENSITY_A_PER_UM * unit_width * UNIT_LENGTH_UM / unit_length
+    diode_share = UNIT_DENSITY_A_PER_UM * unit_width
     unit_current_tt = unit.mirror * diode_share
     reference_current_tt = REFERENCE_UNITS * diode_share
     pair_current = full * unit_current_tt / 2
@@ -920,7 +912,7 @@ def _trial(table, corners, bits, unit_width, unit_length, density, vdd, unit):
     decoupling = {"supply_count": math.ceil(decoupling_capacitance(SUPPLY_DECOUPLING_OHM) / supply_capacitor),
                   "supply_side": SUPPLY_CAPACITOR_UM,
                   "bias_side": least_square_side(decoupling_capacitance(base_ohm / BIAS_DECOUPLING_RATIO))}
-    return _sizes(bits, unit_width, unit_length, pair_nx, quad_nx, load, reference_length, divider, base_length, sign,
+    return _sizes(bits, unit_width, pair_nx, quad_nx, load, reference_length, divider, base_length, sign,
                   decoupling)
 
 

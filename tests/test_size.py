@@ -434,3 +434,12 @@ def test_mismatch_values_are_the_kit_models():
     assert float(re.search(r"smm_rsh=([0-9.]+)", rppd)[1]) == pytest.approx(size.RPPD_SHEET_UM * 100)
     assert float(re.search(r"smm_w=([0-9.]+)", rppd)[1]) == pytest.approx(size.RPPD_EDGE_UM)
     assert float(re.search(r"smm_l=([0-9.]+)", rppd)[1]) == pytest.approx(size.RPPD_EDGE_UM)
+
+
+def test_dac_matching_from_the_spread_of_one_dac():
+    # One DAC at 0.1 dB and 0.3 deg: the two differ by 0.01628 neper and 0.007405 rad, so the phase error is
+    # sqrt(3/8 x 0.007405^2 + 1/8 x 0.01628^2) = 0.4199 deg and the gain error sqrt((0.01628^2 + 0.007405^2) / 8)
+    # = 0.0549 dB.
+    phase, gain = size.dac_matching(size.Spread(13, 0.1, 0.3, {"dac": (0.1, 0.3)}))
+    assert phase == pytest.approx(0.4199, abs=1e-4)
+    assert gain == pytest.approx(0.0549, abs=1e-4)
