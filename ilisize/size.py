@@ -929,8 +929,12 @@ class Check:
     about: str
 
     @property
+    def margin(self):
+        return self.limit - self.value if self.sense == "at most" else self.value - self.limit
+
+    @property
     def met(self):
-        return self.value <= self.limit if self.sense == "at most" else self.value >= self.limit
+        return self.margin >= 0
 
     def describe(self):
         return (f"{self.name} at {self.corner}: {self.value:.4g} {self.unit}, limit {self.sense} {self.limit:g} {self.unit} "
@@ -1014,8 +1018,8 @@ def write(table_path=TABLE, limits_path=LIMITS, out=OUT, command=GENERATOR):
 def summary(found):
     figures = found.figures
     lines = [f"DAC: {figures['bits']} bits, unit {figures['unit_current_ua']:.1f} uA, full scale "
-             f"{figures['full_scale_ma']:.2f} mA at tt; quantisation at code {figures['low_code']}: {figures['quantisation'][0]:.2f} deg, "
-             f"{figures['quantisation'][1]:.3f} dB",
+             f"{figures['full_scale_ma']:.2f} mA at tt; quantisation at code {figures['low_code']}: "
+             f"{figures['quantisation'][0]:.2f} deg, {figures['quantisation'][1]:.3f} dB",
              f"input device at full scale and tt: gm {figures['gm_ms']:.1f} mS, gm re {figures['gm_re']:.2f}, "
              f"Gm {figures['transconductance_ms']:.1f} mS; load {figures['load_ohm']:.1f} ohm",
              f"{'corner':<18}{'gain dB':>9}{'phase deg':>11}{'wired dB':>10}{'supply mA':>11}"]
@@ -1026,10 +1030,7 @@ def summary(found):
                      f"{found_spread.phase_deg:.2f} deg")
     lines.append(f"expected RMS error from mismatch at code {figures['low_code']}: {figures['mismatch'][0]:.2f} deg, "
                  f"{figures['mismatch'][1]:.3f} dB")
-    worst = {}
-    for check in found.checks:
-        margin = check.value - check.limit if check.sense == "at least" else check.limit - check.value
-        if check.name not in worst or margin < worst[check.name][0]:
-            worst[check.name] = (margin, check)
-    lines += [f"least margin: {check.describe()}" for _, check in worst.values()]
+    for name in dict.fromkeys(check.name for check in found.checks):
+        check = least((check for check in found.checks if check.name == name), key=lambda check: check.margin)
+        lines.append(f"least margin: {check.describe()}")
     return "\n".join(lines)

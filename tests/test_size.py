@@ -443,3 +443,12 @@ def test_dac_matching_from_the_spread_of_one_dac():
     phase, gain = size.dac_matching(size.Spread(13, 0.1, 0.3, {"dac": (0.1, 0.3)}))
     assert phase == pytest.approx(0.4199, abs=1e-4)
     assert gain == pytest.approx(0.0549, abs=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1.0, 1.5], [1.5, 1.0]])
+def test_summary_gives_the_least_margin_of_each_check_in_both_orders(values, first):
+    found, _ = first
+    checks = [size.Check("row", f"corner {value:g}", value, 2.0, "V", "at most", "") for value in values]
+    lines = size.summary(size.Sizing(found.sizes, found.figures, checks, found.spreads)).splitlines()
+    assert [line for line in lines if line.startswith("least margin")] == [
+        "least margin: row at corner 1.5: 1.5 V, limit at most 2 V ()"]
