@@ -10,7 +10,7 @@ import pytest
 
 from post_scripts import assert_fails_with
 
-from ilisize import kit, runner
+from ilisize import kit, runner, table
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches/compression_post.py"
@@ -164,40 +164,49 @@ def test_bad_data_file_fails_with_its_cause(folder, change, cause):
     assert_fails_with(done, cause)
 
 
+def stand_in_fundamental(cubic, power_dbm):
+    """Fundamental of the stand-in's output at state 0 of the table, in codes times the I input. The I path compresses
+    as v - cubic v^3, whose fundamental for v = A cos wt is (1 - 0.75 cubic A^2) of its small-signal gain, and the Q
+    input, j times the I input, passes uncompressed."""
+    sign_i, code_i, sign_q, code_q = table.read(ROOT / "cells/vector_modulator_states.csv")[0][3:]
+    return ((1 - 2 * sign_i) * code_i * (1 - 0.75 * cubic * amplitude(power_dbm) ** 2)
+            + 1j * (1 - 2 * sign_q) * code_q)
+
+
+def stand_in_compression_db(cubic, power_dbm):
+    """Compression of the stand-in with cubic in place of its 10, against its gain at -40 dBm."""
+    return -20 * math.log10(abs(stand_in_fundamental(cubic, power_dbm)) / abs(stand_in_fundamental(cubic, -40)))
+
+
 def test_stand_in_compresses_as_its_cubic():
-    # tests/cases/vector_modulator_transient.spice gives the I path 40 mS * (1 - 10 v^2) v. For v = A cos wt the
-    # fundamental is (1 - 0.75 * 10 * A^2) of the small-signal gain, which falls 1 dB at
-    # A^2 = (1 - 10^(-1/20)) / 7.5 = 0.0145, 0.0145 / 200 = 72.5 uW, -11.397 dBm.
-    # The bench steps in 1 dB and interpolates between -12 dBm (0.864 dB) and -11 dBm (1.102 dB), which reads -11.43 dBm.
+    # tests/cases/vector_modulator_transient.spice gives the I path 40 mS / 127 a code * (1 - 10 v^2) v, and state 0 of
+    # the table is the I code +125 and the Q code -2. The fundamental is 125 (1 - 7.5 A^2) - j2 codes, which falls
+    # 1 dB below its gain at -40 dBm at A^2 = 0.014522, 72.6 uW, -11.390 dBm.
+    # The bench steps in 1 dB and interpolates between -12 dBm (0.862 dB) and -11 dBm (1.100 dB), which reads -11.42 dBm.
     def compression_db(power_dbm):
-        return -20 * math.log10(1 - 7.5 * amplitude(power_dbm) ** 2)
+        return stand_in_compression_db(10, power_dbm)
 
     interpolated = -12 + (1 - compression_db(-12)) / (compression_db(-11) - compression_db(-12))
-    assert interpolated == pytest.approx(-11.43, abs=0.005)
-    # 2 * 40 mS * 25 ohm against 20 fF at 60 GHz gives 1.9314 - j0.3641, 5.869 dB, as in the states bench test
+    assert interpolated == pytest.approx(-11.42, abs=0.005)
+    # 2 * 40 mS * 25 ohm against 20 fF at 60 GHz gives 1.9314 - j0.3641 at 127 codes, as in the states bench test,
+    # and |125 - j2| codes of it is 5.731 dB
     side = 1 / (1 / 50 + 1 / 50 + 2j * math.pi * 60e9 * 20e-15)
-    small_signal_db = 20 * math.log10(abs(2 * side * 40e-3)) - compression_db(-40)
+    small_signal_db = 20 * math.log10(abs(2 * side * 40e-3 / 127 * stand_in_fundamental(10, -40)))
+    assert small_signal_db == pytest.approx(5.731, abs=1e-3)
     job = runner.Job("compression_stand_in", Path("benches/compression.sp"), Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("ip1db_dbm", "small_signal_gain_db"), post="python3 benches/compression_post.py")
     result = runner.run(job)
     assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=0.01)
     assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=0.05)
-    assert result.figures["ip1db_dbm"] == pytest.approx(-11.397, abs=0.1)
+    assert result.figures["ip1db_dbm"] == pytest.approx(-11.390, abs=0.1)
     # -11 dBm is the first level compressed by more than 1.02 dB, so the sweep ends there
     assert len(post.read(result.folder / "compression.dat")) == 7
 
 
-def stand_in_compression_db(cubic, power_dbm):
-    """Compression of the stand-in with cubic in place of its 10, against its gain at -40 dBm."""
-    def fundamental(level_dbm):
-        return 1 - 0.75 * cubic * amplitude(level_dbm) ** 2
-    return -20 * math.log10(fundamental(power_dbm) / fundamental(-40))
-
-
 @pytest.mark.parametrize("cubic, levels", [(11.6, 7), (11.85, 6)])
 def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
-    # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.009 dB, which ends no sweep, and with 11.85
-    # by 1.032 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
+    # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.008 dB, which ends no sweep, and with 11.85
+    # by 1.031 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
     # The bench reads every drive level about 0.03 dB under its setting, so the figure is held to 0.05 dB
     # as in the test above.
     compression_12 = stand_in_compression_db(cubic, -12)
