@@ -31,7 +31,10 @@ build/gds/$(CELL).gds: $(SIZES) $(SOURCES) $(VENV)/installed
 table: $(VENV)/installed
 	$(ILISIZE) table --sizes $(SIZES) --out cells
 
-build/table/$(CELL)_states.csv: $(SIZES) $(SOURCES) $(VENV)/installed
+TABLE_BENCHES := benches/vga_sweep.sp benches/range.sp $(wildcard benches/*.inc) benches/states_post.py benches/data_file.py
+
+# The order-only GDS keeps the two builds from drawing the same PCells into build/devices at once.
+build/table/$(CELL)_states.csv: $(SIZES) $(SOURCES) $(TABLE_BENCHES) signoff/$(CELL).limits.toml $(VENV)/installed | build/gds/$(CELL).gds
 	$(ILISIZE) table --sizes $(SIZES) --out build/table
 
 # The characterisation is its own step and never a prerequisite, so a build never sweeps the kit again.

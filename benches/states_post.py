@@ -161,8 +161,8 @@ def control_range_db(codes, phase_limit_deg, gain_limit_db):
 
 
 def supply_ma(currents):
-    """The largest current of the 16 states of the top code. Every state of a lower amplitude has DAC
-    codes no larger at its phase, so it draws less."""
+    """The largest current of the 16 states of the top code. No state of a lower amplitude holds more DAC
+    units, code_i plus code_q, than the state of the top code at its phase, so it draws less."""
     return max(currents)
 
 

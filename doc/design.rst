@@ -211,6 +211,95 @@ Supply current
 
 Both stay well under the 15 mA of the specification.
 
+State table
+-----------
+
+``ilisize table`` writes cells/vector_modulator_states.csv and its ngspice form cells/vector_modulator_states.inc. It works at tt on the schematic with an estimate of the wiring capacitance, and never on another corner, a mismatch sample or the extracted netlist.
+
+The schematic is the text that ``ilisize netlist`` makes from the same sizes. ilisize/wiring.py builds the layout with the layout generator and takes each net's metal from it, the shapes that the generator claims for the net, its routes and the device landings on it. The area and edge of that metal on each layer, with overlaps counted once, times the area and edge capacitance of the layer in the kit's technology LEF give the net's capacitance to substrate, for Metal3 12.0 aF/um2 and 44.8 aF/um. Shielding, coupling between nets, metal inside the PCells and vias are left out. The estimate is a capacitor from each net to VSS in build/table/vector_modulator_wired.spice.
+
+benches/vga_sweep.sp runs each VGA over its 128 codes and both signs with the other VGA at code 0, one operating point and one AC point each, with the fixture of the states bench. A state is predicted as the I curve plus the Q curve, less the point with both VGAs at code 0. Its target is 10^(-m/10) e^(jθ) times a reference gain. The reference has the phase of the I VGA at full scale and the least reach of the predicted vectors over the 16 phases of the top code. The least axis gain would be too large, because each VGA lags by some 15 degrees at a quarter of full scale, so at 67.5 degrees the I component takes from the Q one and the Q VGA at full scale falls short. For each state the search takes the nearest of all 4 x 128 x 128 candidates, and the largest move from the first table is 35 codes. A copy of benches/range.sp with its stop limits raised then runs the 256 chosen states. The VGAs share the load, so a measured state lies up to 0.8% from its prediction, and one correction pass adds each state's measured difference and searches again.
+
+Every simulated gain is rounded to 1e-6 before any choice, so that the committed table and the one the build makes agree byte for byte. The least margin between the two nearest candidates of a state was 1.5e-5 in the search and 1.7e-4 in the correction. The step takes about 18 CPU-seconds.
+
+The table compares the estimate with the capacitors that the extracted netlist of commit 33387ff holds on the same nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate
+     - extracted to VSS
+     - extracted to other nets
+   * - OUTP
+     - 8.19 fF
+     - 4.96 fF
+     - 9.88 fF, of which 5.95 fF to the collector nets and 2.23 fF to OUTN
+   * - OUTN
+     - 8.54 fF
+     - 5.97 fF
+     - 9.39 fF
+   * - INIP
+     - 8.73 fF
+     - 2.72 fF
+     - 14.75 fF, of which 7.95 fF to ININ
+   * - ININ
+     - 7.42 fF
+     - 2.65 fF
+     - 13.09 fF
+
+The estimate lies between the extracted capacitance to VSS and the total. The largest part it misses is the 7.95 fF between INIP and ININ, which a differential signal sees at twice its value.
+
+On the schematic with the estimate at tt, the table of commit b57abf1 meets both limits at codes 0 to 11, with at most 2.68 degrees and 0.48 dB, and reads 0.25 degrees and 0.01 dB at code 0. Code 12 reads 6.32 degrees, and the control range there is 21.9 dB. The table below gives single runs of benches/states.sp and benches/range.sp through the project's runner on the extracted netlist, with the first table of commit 33387ff and then the table of commit b57abf1. The range bench ran with its stop limits raised so that every code ran, and control_range_db comes from benches/states_post.py with the limits of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - phase_rms (deg)
+     - gain_rms (dB)
+     - peak_gain (dB)
+     - supply (mA)
+     - control_range (dB)
+   * - tt
+     - 5.36, 1.12
+     - 0.63, 0.08
+     - 3.54, 3.17
+     - 9.64, 8.57
+     - 9.73, 23.55
+   * - hbt_wcs_res_wcs
+     - 5.49, 2.00
+     - 0.68, 0.15
+     - 1.68, 1.14
+     - 8.49, 7.55
+     - 7.91, 23.93
+   * - hbt_wcs_res_bcs
+     - 6.16, 1.11
+     - 0.69, 0.15
+     - 2.27, 1.91
+     - 10.12, 8.99
+     - 0.00, 22.63
+   * - hbt_bcs_res_bcs
+     - 5.08, 0.51
+     - 0.58, 0.08
+     - 5.46, 5.11
+     - 11.02, 9.78
+     - 11.79, 23.07
+   * - hbt_bcs_res_wcs
+     - 4.54, 1.64
+     - 0.58, 0.16
+     - 4.78, 4.17
+     - 9.27, 8.23
+     - 8.22, 24.34
+   * - tt, seeds 1 to 5
+     - 5.21 to 5.74, 1.33 to 1.81
+     - 0.66 to 0.70, 0.14 to 0.34
+     - 2.96 to 3.47, 2.56 to 3.03
+     - 9.47 to 9.88, 8.42 to 8.76
+     - 7.77 to 12.05, 23.50 to 31.87
+
+With the new table, codes 0 to 11 met both limits at all ten points, with at most 4.21 degrees and 0.71 dB. The largest supply of codes 1 to 15 in these runs was 7.23 mA, against 9.78 mA at code 0.
+
 Layout
 ------
 
@@ -250,7 +339,7 @@ All benches drive the cell as the measurement conditions of the specification sa
 
 The states and range benches share their drive, load and solver settings (benches/ac_fixture.inc) and the point that they solve for each state (benches/state_point.inc), and one post script computes every figure from the complex gains. The rows that need only the top code, with their temperature, logic level and fault runs, therefore never pay for the lower codes. No state after the first code that misses a limit counts towards the control range, so the range bench stops there, and the post script refuses a run that stopped at a code that meets both limits.
 
-The supply figure is the largest current of the 16 states of the top code. Every other state has DAC codes no larger at its phase (tests/test_table.py checks this of the table), so no state of a lower code draws more.
+The supply figure is the largest current of the 16 states of the top code. No state of a lower code holds more DAC units, code_i plus code_q, than the state of the top code at its phase (tests/test_table.py checks this of the table), so none draws more. The refined table moves single codes up at low amplitudes, so the stronger property, that neither code grows, no longer holds, and the test that asks for it stands as an expected failure with that reason.
 
 Five solver settings in benches/ac_fixture.inc keep the extracted cell inside the time of CI. KLU gave the same gains to nine digits as the default solver, in a tenth of the time. A nodeset on VREF, VB and VLOGIC starts each operating point with the DAC sources on, where the default guess of 0 V left the nodes between the open switches and the sources floating and sent ngspice into gmin stepping. No other node is set, because a guess of 1.6 V at the four collectors, within 10 mV of their solution, sent most states at 27 C into gmin stepping. reltol is 1e-4, without which some operating points at 125 C failed outright. Only the vectors that the benches read are saved, since storing all 3,705 nodes and branches of the extracted cell took nearly a third of the time of a state at 27 C. Away from 27 C the operating point goes straight to gmin stepping (option noopiter). ngspice starts and limits each HBT's base-emitter voltage at a value worked out from its saturation current at 27 C, so at -40 and 125 C the direct Newton iteration failed at every state after up to 100 iterations, and gmin stepping starts from zero either way.
 
