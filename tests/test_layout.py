@@ -249,3 +249,32 @@ def test_a_device_without_a_place_fails():
                                          {"w": 1.0, "l": 2.0, "b": 0}, "output"))
     with pytest.raises(IlisizeError, match="no place for r_spare"):
         layout.plan(design, layout.currents(sizes.load(SIZES)))
+
+
+def off_grid_corners(top):
+    found = []
+    for polygon in top.get_polygons():
+        for x, y in polygon.points:
+            if abs(x / layout.GRID - round(x / layout.GRID)) > 1e-3 or abs(y / layout.GRID - round(y / layout.GRID)) > 1e-3:
+                found.append((polygon.layer, round(x, 4), round(y, 4)))
+    return found
+
+
+def test_drawn_cell_is_on_the_grid(drawn):
+    _, top = drawn
+    assert off_grid_corners(top) == []
+
+
+# The first sizing gives the reference resistor 52.7 um, and the generator then drew wires on Metal2, Metal4 and
+# Metal5 with corners off the 5 nm grid (3.1 Offgrid in the kit's DRC), for example from x = 1.477 to 4.223.
+# 52.0, 52.6 and 52.8 um drew on the grid. The cause is not found yet, so the first sizing is not adopted.
+@pytest.mark.xfail(strict=True, reason="reference resistor of 52.7 um draws wires off the 5 nm grid")
+def test_first_sizing_reference_length_draws_on_the_grid(tmp_path):
+    text = SIZES.read_text()
+    assert "length = 52.0" in text
+    changed = tmp_path / "sizes.toml"
+    changed.write_text(text.replace("length = 52.0", "length = 52.7", 1))
+    path = tmp_path / f"{CELL}.gds"
+    layout.write(changed, path)
+    top = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == CELL)
+    assert off_grid_corners(top) == []
