@@ -135,7 +135,7 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The first sizes come from the hand calculation below, which ilisize/hand.py carries out from the sizes. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The first sizes come from the hand calculation below, which ilisize/hand.py carries out from the sizes. ``ilisize size`` now computes the sizes from the characterisation and the limits (doc/first_sizing.rst). Its output differs from the committed sizes in the geometry of nine rppd resistors and is not adopted yet, because the layout generator draws wires off the 5 nm grid with the 52.7 um reference resistor that it gives. One of its findings stands against the committed sizes. Each 4 um load resistor carries 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, and the first sizing widens it to 4.5 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
 
 Reference and DAC
 ~~~~~~~~~~~~~~~~~
