@@ -505,24 +505,83 @@ The misses all come from the state table, which is still the first one rounded f
 CI
 --
 
-.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. The times below come from the run on a clean clone of commit 55c1161 on an 8-core machine.
+.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50 minutes with every range run sweeping all 16 amplitude codes.
+
+That case was measured on clean clones of commit 33387ff with an empty HOME, still with the first table, once under ``taskset -c 0,1`` and once on all 8 cores. For these two runs only, the clone's range bench had its stop limits raised above any code's error, so that every clean range run swept all 16 codes. The fault copies put the committed limits back before they built, so each fault run stopped after the first code that missed, as the committed deck does (six codes at most with that table). That change was never committed. The sign-off ran the benches below. A run's CPU time is its ngspice process's time in the 2-core run, where each of the two processes had a core to itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - states or time points a run
+     - CPU-s a run
+   * - states, 27 C
+     - 40
+     - 16 states
+     - 9.5
+   * - states, -40 and 125 C
+     - 10
+     - 16 states
+     - 24.3
+   * - range
+     - 30
+     - 256 states
+     - 84.7
+   * - band
+     - 5
+     - 16 states at 4 frequencies
+     - 10.9
+   * - transition
+     - 5
+     - 2 AC points and 2 transients of 2,113 points
+     - 142.6
+   * - compression
+     - 5
+     - 5 to 8 levels of 329 points
+     - 40.4
+   * - faults tail_shrunk and iq_sense_inverted
+     - 30 each
+     - 16 states
+     - 10 to 14
+   * - faults dac_bit_weight and dac_switch_miswired
+     - 30 each
+     - 16 to 96 states
+     - about 33 at 96 states
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - time
+     - 2 cores
+     - 8 cores
    * - install
-     - 27 s
+     - 32 s
+     - 20 s
    * - netlist and layout
+     - 8 s
      - 10 s
    * - tests
-     - 18 s
-   * - sign-off, DRC, LVS and extraction
-     - 29 s
-   * - sign-off, benches at 5 corners, 30 samples and the stretch rows
-     - 17.0 min
-   * - sign-off, three planted faults
-     - 3.9 min
+     - 36 s
+     - 32 s
+   * - sign-off, DRC, LVS and extraction, added up
+     - 46 s
+     - 27 s
+   * - sign-off, benches
+     - 35.1 min
+     - 9.4 min
+   * - sign-off, five planted faults
+     - 26.3 min
+     - 18.1 min
    * - whole run
-     - 21.8 min
+     - 62.7 min
+     - 28.5 min
+   * - CPU time of the whole run
+     - 123 min
+     - 116 min
+
+The 2-core run missed the 50 minutes by about 13 and the 60 minutes by 2.7. Other simulations shared the machine's remaining cores during both runs, and on all 8 cores they shared the cores of the run itself. In the 8-core run the runs of each fault started two at a time, and a pair waited for its slower run, so the faults kept the cores less busy than the benches.
+
+The range runs and the two DAC faults hold more than half of the CPU time, and their cost is the cost of a state. With mismatch a state takes about 0.33 CPU-s at 27 C, against 0.27 without, and the bench settings of section Benches leave little more to take. About 15 Newton iterations from a cold start are fixed by the rebuild of each analysis, and most of each iteration is spent in the 542 PSP instances of the extracted cell. Fewer states would cut it, but the specification sets 30 samples of 16 codes.
+
+With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). The whole run is then cheaper than the measured case, and the times of the run of the committed tree are those of section Sign-off.
