@@ -231,8 +231,8 @@ def step_cost(first, second):
 def sweep_order(states):
     """The order of the sweep: the phase states one after the other, each from the top amplitude code down or from the
     lowest up, alternately. Along a phase both codes move together by about 2 dB a step, so the solution of each
-    step predicts the next. On the schematic at -40 C with the rounded table of commit 474bac6, that cut the steps
-    that failed and were solved again from scratch from 29, in an order of fewest changed controls, to 12. The walk either
+    step predicts the next. On the schematic at -40 C with the rounded table of commit 474bac6, an order that changes
+    the fewest controls between neighbours had 218 states solved again from scratch, this walk 9. The walk either
     takes each phase whole, or takes the states of one quadrant of signs at a time, so that the signs change only
     three times. Of its rotations, directions and these two forms, the one with the fewest modelled iterations is
     taken."""
