@@ -420,6 +420,72 @@ The table compares the benches of commit b68da6c with those of commit d3b40ee, e
      - 188 s
      - 41 s
 
+Safe operating area
+~~~~~~~~~~~~~~~~~~~
+
+The sign-off does not check device voltages, so ilisize/soa.py does, as the command bench soa. It solves the operating point of all 256 states and compares every npn13G2 and every lv MOS of the netlist it is given with the kit's ratings. The row safe_operating_area holds the least margin over every device, quantity and state, in percent of the rating, at every corner and at -40, 27 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - rating
+     - source
+   * - VCE of npn13G2
+     - 1.6 V
+     - SG13G2 Process Specification, section 3.1, NPN13G2_BVCEO target, which is also the model card's maximum
+   * - VCB of npn13G2
+     - 3.8 V
+     - section 3.1, NPN13G2_BVCBO minimum
+   * - VEB of npn13G2, reverse
+     - 1.0 V
+     - section 3.1, NPN13G2_BVEBO minimum
+   * - collector current per emitter
+     - 3 mA
+     - valid range of the npn13G2 model card, below NPN13G2_ICMAX of 3.5 mA
+   * - each terminal pair of an lv MOS
+     - 1.2 V
+     - section 1, the thin gate oxide of the 1.2 V logic
+
+Each breakdown voltage is held at its minimum except BVCEO, which is measured with the base open. Every base in the cell is driven, and the model card states 1.6 V. Voltages are read to 1 uV, so a gate driven at the 1.2 V logic level stands at its rating, and the figure of the row is that gate's margin of about 0.06% wherever no other device comes closer.
+
+One DC sweep of a state index solves all 256 states, and each control follows the index through a table, so each state starts from the solution of the one before. Cold operating points at -40 and 125 C go to gmin stepping and would cost about an hour of CPU at the 15 points. The sweep walks along each phase from the top code down or from the lowest up, because a DAC turning on from code 0, a large rise of a code and, at -40 and 125 C, most changes of sign make ngspice solve the state again from scratch. On the schematic at -40 C with the rounded table, an order that changed the fewest controls between neighbours solved 218 states again, and the walk 9. On the extracted cell the sweep agreed with a cold operating point of states 0, 100, 229 and 249 within 82 nV at 27 C and 64 nV at -40 C.
+
+The table gives single runs of ``python3 -m ilisize.soa`` with the code of commit 77c35b3 on the extracted cell and the state table of commit b57abf1, under ``taskset -c 2-7`` while other jobs used cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - least margin
+     - where
+     - greatest quad VCE
+     - CPU
+   * - tt, 27 C
+     - 0.06%
+     - gate of I DAC bit 0, 1.1993 V
+     - 1.555 V
+     - 38 s
+   * - tt, -40 C
+     - -5.25%
+     - xqi_quad_3, I at code 5, Q off
+     - 1.684 V
+     - 54 s
+   * - tt, 125 C
+     - 0.06%
+     - gate of I DAC bit 0
+     - 1.370 V
+     - 50 s
+   * - other corners, 27 C
+     - 0.05 to 0.07%
+     - gate of I DAC bit 0
+     - 1.538 to 1.577 V
+     - 32 to 40 s
+
+The quads fail the VCE rating at -40 C, so the row stands in signoff/pending. The worst states are the low codes of one VGA with the other off, where the outputs sit near VDD and the quad emitters a VBE below their bases. The stack has not been reworked for it yet.
+
+tests/test_soa.py holds each rating just past and just inside, the worst device and state in either order, and missing and garbled inputs. It compares the conducting quad, the input pair, a DAC switch and the keeper at code 90 on the schematic with the hand stack, and compares VCE past vce_max with ngspice's own warnings (option warn=1) and VGB past the lv model card's limit with PSP's warnings (SWSOA=1). The hv cascodes, resistors and capacitors are not rated.
+
 Simulation runner
 -----------------
 
