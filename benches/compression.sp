@@ -62,12 +62,14 @@ foreach index 6 5 4 3 2 1 0
   let level = logic * bit(state_code_q[0], weight)
   alter vdq{$index} = level
 end
-* 32 points per carrier period, 2 periods kept after 2 periods of settling
+* 32 points per carrier period, 6 periods kept after 6 periods of settling. The gain still drifts
+* near compression, so a shorter window reads another figure: with the refined table, 2 periods
+* after 2 read ip1db 0.47 dB lower at tt and failed the settling check at both hbt_wcs corners.
 let period = 1 / 60g
 let time_step = period / 32
-let start = 2 * period
-let stop = 4 * period
-let kept = 2 * 32
+let start = 6 * period
+let stop = 12 * period
+let kept = 6 * 32
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12

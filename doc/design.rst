@@ -331,7 +331,7 @@ All benches drive the cell as the measurement conditions of the specification sa
      - an AC point at 60 GHz of each target state at its own operating point, then a transient at 60 GHz across the control steps from state 0 to 8 and 0 to 4 that ends 1 ns after the step
      - settle_ns
    * - benches/compression.sp
-     - transients of state 0 at drive levels from -40 dBm up, two carrier periods kept after two of settling, stopping after the first level compressed by more than 1.02 dB
+     - transients of state 0 at drive levels from -40 dBm up, six carrier periods kept after six of settling, stopping after the first level compressed by more than 1.02 dB
      - ip1db_dbm
    * - benches/stack.sp
      - the operating point of the 45 degree state at full scale, for the hand calculation
@@ -382,7 +382,7 @@ The transition bench takes the final value of each step from an AC point at 60 G
 
 The drive of the transition bench is 20 mV peak differential, so its gain should match the AC gain. At tt on the extracted cell, at the end of the run, it lies 0.42 degrees and 0.074 dB below the AC gain for the step to state 8, and 0.28 degrees and 0.11 dB below for the step to state 4. With 24 and 16 points a carrier period the first gap grew to 1.03 degrees and 0.14 dB and to 2.63 degrees and 0.36 dB, so most of it is integration error, and the bench keeps 32 points a period.
 
-The compression bench keeps two carrier periods of each level after two of settling and stops after the first level that it reads more than 1.02 dB under the lowest, since no later level moves the figure. At tt the sweep ends at -11 dBm after seven levels, and at hbt_bcs_res_wcs at -13 dBm after five.
+The compression bench keeps six carrier periods of each level after six of settling and stops after the first level that it reads more than 1.02 dB under the lowest, since no later level moves the figure. A window of two periods after two agreed within 0.02 dB with the first table, but with the refined table it read ip1db 0.47 dB lower at tt and failed its own settling check at both hbt_wcs corners in the sign-off run of commit 604092d, because the gain still drifts near compression. Four periods after two read 0.17 to 0.21 dB lower than six after six at tt and the two hbt_wcs corners, at the edge of the 0.2 dB that a shorter bench may move the figure, so the bench keeps the first window and only the early stop. Those three runs of six after six took 99 to 117 s, each alone on a core of the runner with others running beside it.
 
 The table compares the benches of commit b68da6c with those of commit d3b40ee, each run once through the project's runner on the same extracted netlist, with the CPU time of the ngspice run. The settle times changed with the final value and not with the shorter run. The bench of commit d374eb0, with the AC point and the old 2 ns run, read 0.3119 ns and 0.3489 ns, the same as the shorter run.
 
@@ -419,6 +419,8 @@ The table compares the benches of commit b68da6c with those of commit d3b40ee, e
      - -13.53 dBm
      - 188 s
      - 41 s
+
+The compression rows of this table are of the two-period window, which the bench no longer uses.
 
 Safe operating area
 ~~~~~~~~~~~~~~~~~~~
