@@ -95,25 +95,35 @@ def micro(value):
 # kit current limits
 
 
-@functools.cache
-def current_limits():
-    """The kit's DC current limits: mA per um of width on a metal, mA per cut on a via.
-
-    The tech LEF states no temperature for its DCCURRENTDENSITY values; they are taken as the limits at 125 C.
-    """
+def tech_lef_statements():
+    """The path of the kit's tech LEF and each statement inside a LAYER block, as (layer, words, line)."""
     path = kit.root() / TECH_LEF
     try:
         text = path.read_text()
     except OSError as error:
         raise IlisizeError(f"the kit's tech LEF {path} can't be read: {error.strerror}") from None
-    found, layer = {}, None
+    statements, layer = [], None
     for line in text.splitlines():
         words = line.split()
         if line.startswith("LAYER") and len(words) >= 2:
             layer = words[1]
         elif line.startswith("END"):
             layer = None
-        elif layer and words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
+        elif layer:
+            statements.append((layer, words, line))
+    return path, statements
+
+
+@functools.cache
+def current_limits():
+    """The kit's DC current limits: mA per um of width on a metal, mA per cut on a via.
+
+    The tech LEF states no temperature for its DCCURRENTDENSITY values; they are taken as the limits at 125 C.
+    """
+    path, statements = tech_lef_statements()
+    found = {}
+    for layer, words, line in statements:
+        if words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
             try:
                 found[layer] = float(words[2])
             except (IndexError, ValueError):
