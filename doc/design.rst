@@ -498,7 +498,7 @@ A seed is written into the deck as given. A probe deck with ``.option seed`` sho
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 55c1161, with an empty HOME on 8 cores, whose last line was SIGNOFF OPEN.
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 604092d, with an empty HOME on 8 cores, whose last line was SIGNOFF PASS. That commit had the refined table and not yet the row safe_operating_area, whose figures stand in section Safe operating area. The run took 27.1 min, of which 11.1 min were the benches and 13.6 min the five faults.
 
 .. list-table::
    :header-rows: 1
@@ -510,27 +510,27 @@ Sign-off
      - status
    * - phase_rms
      - at most 6 deg
-     - 6.03 deg
-     - tt sample 20
-     - missed in 1 of 30 samples
+     - 2.35 deg
+     - tt sample 27
+     - met
    * - gain_rms
      - at most 1 dB
-     - 0.72 dB
+     - 0.39 dB
      - tt sample 30
      - met
    * - peak_gain
      - at least -3 dB
-     - 1.68 dB
+     - 1.14 dB
      - hbt_wcs_res_wcs
      - met
    * - control_range
      - at least 20 dB
-     - 0 dB
+     - 23.07 dB
      - tt sample 20
-     - missed, at most 12.1 dB
+     - met
    * - supply_current
      - at most 15 mA
-     - 11.0 mA
+     - 9.78 mA
      - hbt_bcs_res_bcs
      - met
    * - core_area
@@ -540,35 +540,33 @@ Sign-off
      - met
    * - sign_logic_levels
      - at least -3 dB
-     - 1.51 dB
+     - 0.95 dB
      - hbt_wcs_res_wcs, logic at 1.08 V
      - met
    * - transition (stretch)
      - at most 15 ns
-     - 0.34 ns
+     - 0.349 ns
      - hbt_wcs_res_wcs
      - met
    * - ip1db (stretch)
      - at least -15 dBm
-     - -13.5 dBm
-     - hbt_bcs_res_wcs
-     - met
+     - not measured at 2 of 5 corners
+     - hbt_wcs_res_wcs and hbt_wcs_res_bcs
+     - the two-period window of that commit did not settle, see section Transient benches
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
-     - 7.40 deg
-     - hbt_wcs_res_bcs at -40 C
-     - missed at 4 of 10 points
+     - 4.18 deg
+     - hbt_wcs_res_wcs at 125 C
+     - met
    * - band (stretch)
      - at most 6 deg
-     - 6.19 deg
-     - hbt_wcs_res_bcs
-     - missed at 1 of 5 corners
+     - 2.41 deg
+     - hbt_wcs_res_wcs
+     - met
 
-The transient benches use Gear integration. In the run of commit afa406d, with the trapezoidal rule, the transition bench stopped with a time step too small at hbt_bcs_res_bcs and measured nothing there.
+DRC, LVS and extraction pass. All five faults are caught: tail_shrunk and iq_sense_inverted fail their rows, dac_bit_weight and dac_switch_miswired fail control_range, and load_resistor_open fails LVS.
 
-DRC, LVS and extraction pass. The faults tail_shrunk and load_resistor_open are caught. The fault iq_sense_inverted cannot show a catch while phase_rms misses on the clean design, so it stands in signoff/pending with that row. The sign-off prints the misses of stretch rows as notes and refuses a pending row for them, so they are listed here and not in signoff/pending.
-
-The misses all come from the state table, which is still the first one rounded from a·|cos θ| and a·|sin θ|. The degeneration of each VGA makes its gain grow more slowly than its current, so the 22.5 and 67.5 degree states lean towards their smaller component, and at low amplitude codes the phase of each VGA moves with its current. Both errors are deterministic, and the refined table of the step table is meant to remove them.
+The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1 of 30 samples (6.03 deg) and gave a control range of at most 12.1 dB in the run of commit 55c1161. The refined table of section State table removes the deterministic errors of each VGA, so the margins above are left for corners and mismatch, which the table never sees.
 
 CI
 --

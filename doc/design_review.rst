@@ -21,7 +21,7 @@ Review of the plan
      - A quad steered by a small control voltage turns the 10% emitter-area spread of each npn13G2 into an offset vector of about 5% of full scale, which a fixed table cannot remove.
      - serious
      - The quads only select the sign. The in-cell sign driver holds the quad bases about 0.38 V apart, so each quad is fully switched. The magnitudes come from binary-weighted sg13_lv_nmos DACs.
-     - The 30-sample rows phase_rms, gain_rms and control_range in ``signoff run``. The test that compares the first sizing's predicted gain spread with 30 samples is not built yet (step size).
+     - The 30-sample rows phase_rms, gain_rms and control_range in ``signoff run``, met with the refined table. tests/test_size.py compares the first sizing's predicted gain and phase spread of one VGA with 30 fixed-seed samples.
    * - 2
      - The I/Q rotation sense was reversed
      - With Q lagging I, a perfect circuit reads 105.5 degrees RMS and the planted sense fault reads 0 degrees.
@@ -45,19 +45,19 @@ Review of the plan
      - rhigh moves 25% at the res corners, against 10% for the rppd loads.
      - serious
      - The reference resistor is rppd, like the loads. The hand calculation gives 11.1 mA at the 45 degree state with rppd at its bcs sheet resistance.
-     - The supply_current row at every corner in ``signoff run``. The safe-operating-area check with collector current per emitter is not built yet (check safe_operating_area).
+     - The supply_current row at every corner in ``signoff run``. The row safe_operating_area holds the collector current per emitter of every npn13G2 at every state, and tests/test_soa.py has cases just past and just inside 3 mA per emitter.
    * - 6
      - The gain budget left out emitter resistance
      - gm·re near 1 takes 8 to 9 dB off gm·R, and the least state fell under the -3 dB row.
      - serious
      - The hand gain is Gm = gm / (1 + gm(re + rb/(β+1))) with the model's re and rb, and the input pair has Nx = 4.
-     - The peak_gain row at every corner in ``signoff run``. The test that compares the predicted gain with a simulation at one point is not built yet (step size).
+     - The peak_gain row at every corner in ``signoff run``. tests/test_size.py compares the first sizing's predicted gain at 60 GHz with a simulation of the same sizes.
    * - 7
      - The stack did not add up
      - 0.7 + 1.1 + 0.85 + 0.7 V is 3.35 V.
      - minor
      - The stack is restated from the hand calculation and a simulation of the 45 degree state at full scale.
-     - tests/test_hand.py compares each node of the stack with benches/stack.sp at tt. The safe-operating-area check at every corner is not built yet.
+     - tests/test_hand.py compares each node of the stack with benches/stack.sp at tt, and tests/test_soa.py compares the check's own figures at code 90 with the hand stack. The row safe_operating_area covers every state at every corner.
    * - S1
      - The sign inputs need about 2.5 V, which the 1.2 V control logic cannot drive (second review, case 1)
      - Quad bases driven directly at 1.2 V and 0.8 V put the input pair collectors at 0.33 V and the tail at 0.25 V, and the gain of state 0 at tt fell from +4.35 dB to -12.1 dB (one run of the schematic with the sign driver removed and the quad bases as ports).
@@ -89,7 +89,7 @@ Review of the plan changes after the first sign-off
      - The low codes are the worst case for the quads. At code 1 on the schematic at tt the quad VCE reads 1.51 V at 27 C and 1.66 V at -40 C, against the 1.6 V rating, and no bench runs every state.
      - serious
      - An operating-point sweep of all 256 states at every corner and at -40 and 125 C, as a command bench of the sign-off with its own row, which fails when a state is missing.
-     - Not built yet (check safe_operating_area). The row stands in signoff/pending.
+     - The command bench soa and its row safe_operating_area at every corner and at -40, 27 and 125 C, which fails at -40 C, where the I quads reach 1.684 V at code 5, so the row stands in signoff/pending. tests/test_soa.py holds each rating just past and just inside.
    * - 10
      - The wiring check missed control_range and could never gate CI
      - 1 Ohm of emitter wire costs about 0.5 dB at code 0 and 0.1 dB at code 10, so the range shrinks unseen.
@@ -113,7 +113,7 @@ Review of the plan changes after the first sign-off
      - I DAC bit 3 sources at twice their width, and Q DAC bit 2 switch with drain and gate exchanged, each moved only the control range.
      - serious
      - Both are [[fault]] entries with fails = "spec:control_range". Each patch carries the fault through the device list and the layout generator, so LVS passes and the extracted netlist holds it. At tt on the extracted cell with the rounded table they took the range from 9.73 dB to 5.67 dB and 6.02 dB (range bench through the project's runner).
-     - The fault entries dac_bit_weight and dac_switch_miswired, pending until control_range passes on the clean design.
+     - The fault entries dac_bit_weight and dac_switch_miswired, both caught once the refined table met control_range (clean-clone run of commit 604092d).
    * - 14
      - Two further survivors move no row
      - The I sign keeper with drain and gate exchanged loads VREF, and one I quad device at Nx 4 moves nothing.
