@@ -216,7 +216,7 @@ Tests
    * - single pole, second pole, slope just inside and past the region
      - fT within 1% on a single pole, the stated shortfall with a second pole, and the slope tolerance at -1.01, -1.03, -0.97 and -2
    * - unilateral gain and fmax on known two-ports
-     - U of a unilateral two-port by hand, U unchanged by a lossless feedback capacitor, fmax of a gain falling from 500 GHz
+     - U of a unilateral two-port against its hand value, U unchanged by a lossless feedback capacitor, fmax of a gain falling from 500 GHz
    * - peak picker
      - the greater of two unequal points in either order, a figure that is not a number refused, a peak at either end of a sweep refused
    * - reduced sweep against hand calculations

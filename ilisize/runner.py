@@ -66,28 +66,42 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
+def ngspice(folder, deck, log, environment=None):
+    """Runs one deck of folder in one single-threaded ngspice beside the kit's start-up file; returns its output.
+
+    A run that exits non-zero or prints an error fails, and its log stays in the folder.
+    """
+    folder = Path(folder)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as start:
+        start.write("set num_threads=1\n")
+    environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"} | (environment or {})
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise IlisizeError("ngspice is not on PATH") from None
+    (folder / log).write_text(done.stdout)
+    found = errors(done.stdout)
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise IlisizeError(f"{reason}; see {folder}/{log}")
+    return done.stdout
+
+
 def run(job, root=RUNS):
     folder = Path(root) / job.name
     if folder.exists():
         shutil.rmtree(folder)
     text = _deck_text(job)
     folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as start:
-        start.write("set num_threads=1\n")
     (folder / "deck.sp").write_text(text)
     environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder.resolve())}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise IlisizeError("ngspice is not on PATH") from None
-    (folder / "run.log").write_text(done.stdout)
-    found = errors(done.stdout)
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
-        raise IlisizeError(f"job {job.name} failed: {reason}; see {folder}/run.log")
-    values = figures(done.stdout)
+        output = ngspice(folder, "deck.sp", "run.log", {"SIGNOFF_DIR": str(folder.resolve())})
+    except IlisizeError as error:
+        raise IlisizeError(f"job {job.name} failed: {error}") from None
+    values = figures(output)
     if job.post:
         post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", job.post], cwd=Path.cwd(), env=environment,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

@@ -7,12 +7,10 @@ import math
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from . import CELL, kit, runner
+from . import CELL, runner
 from .errors import IlisizeError
 
 DECK = Path("benches/soa.sp")
@@ -492,22 +490,13 @@ def sweep(netlist, header, folder, states=None, logic_high=LOGIC_HIGH_V, options
         text = text.replace(f".include {included}", f".include {path.resolve()}", 1)
     (folder / "soa.sp").write_text(text)
     # The sign-off names its own start-up file in SPICE_USERINIT_DIR, which ngspice reads instead of this one.
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as start:
-        start.write("set num_threads=1\n")
-    environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "soa.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise IlisizeError("ngspice is not on PATH") from None
-    (folder / "soa.log").write_text(done.stdout)
-    found = runner.errors(done.stdout)
-    if done.returncode != 0 or found:
-        raise IlisizeError(f"the sweep failed: {found[0] if found else f'exit code {done.returncode}'}; see {folder}/soa.log")
+        output = runner.ngspice(folder, "soa.sp", "soa.log")
+    except IlisizeError as error:
+        raise IlisizeError(f"the sweep failed: {error}") from None
     if not (folder / "soa.raw").is_file():
         raise IlisizeError(f"the sweep wrote no soa.raw; see {folder}/soa.log")
-    return cell, result_of(read_raw(folder / "soa.raw"), cell, order), done.stdout
+    return cell, result_of(read_raw(folder / "soa.raw"), cell, order), output
 
 
 def report(found, states):

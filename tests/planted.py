@@ -30,7 +30,7 @@ def run_in_copy(patch, test_id):
                                   str(Path(patch).resolve())], cwd=folder, capture_output=True, text=True)
         if applied.returncode != 0:
             raise RuntimeError(f"patch {patch} does not apply to the copy: {applied.stdout}{applied.stderr}")
-        # the venv holds an editable install of /work/main, so the copy's own package is put first and checked
+        # the venv holds an editable install of the project tree, so the copy's own package is put first and checked
         environment = os.environ | {"PYTHONPATH": str(folder)}
         found = subprocess.run([sys.executable, "-c", "import ilisize; print(ilisize.__file__)"], cwd=folder,
                                env=environment, capture_output=True, text=True)
