@@ -425,7 +425,7 @@ The compression rows of this table are of the two-period window, which the bench
 Safe operating area
 ~~~~~~~~~~~~~~~~~~~
 
-The sign-off does not check device voltages, so ilisize/soa.py does, as the command bench soa. It solves the operating point of all 256 states and compares every npn13G2 and every lv MOS of the netlist it is given with the kit's ratings. The row safe_operating_area holds the least margin over every device, quantity and state, in percent of the rating, at every corner and at -40, 27 and 125 C.
+The sign-off does not check device voltages, so ilisize/soa.py does, as the command bench soa. It solves the operating point of all 256 states and compares every npn13G2 and every lv MOS of the netlist it is given with the kit's ratings. The row safe_operating_area holds the least margin over every device, quantity and state, in percent of the rating, at tt at -40, 27 and 125 C, and the row safe_operating_area_corners holds it at every corner at 27 C. The other corners at -40 and 125 C are not run. They would add eight sweeps of about 50 CPU-s and take the whole run past 60 minutes on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ The sign-off does not check device voltages, so ilisize/soa.py does, as the comm
 
 Each breakdown voltage is held at its minimum except BVCEO, which is measured with the base open. Every base in the cell is driven, and the model card states 1.6 V. Voltages are read to 1 uV, so a gate driven at the 1.2 V logic level stands at its rating, and the figure of the row is that gate's margin of about 0.06% wherever no other device comes closer.
 
-One DC sweep of a state index solves all 256 states, and each control follows the index through a table, so each state starts from the solution of the one before. Cold operating points at -40 and 125 C go to gmin stepping and would cost about an hour of CPU at the 15 points. The sweep walks along each phase from the top code down or from the lowest up, because a DAC turning on from code 0, a large rise of a code and, at -40 and 125 C, most changes of sign make ngspice solve the state again from scratch. On the schematic at -40 C with the rounded table, an order that changed the fewest controls between neighbours solved 218 states again, and the walk 9. On the extracted cell the sweep agreed with a cold operating point of states 0, 100, 229 and 249 within 82 nV at 27 C and 64 nV at -40 C.
+One DC sweep of a state index solves all 256 states, and each control follows the index through a table, so each state starts from the solution of the one before. Cold operating points at -40 and 125 C go to gmin stepping and would cost about an hour of CPU at 15 corner and temperature points. The sweep walks along each phase from the top code down or from the lowest up, because a DAC turning on from code 0, a large rise of a code and, at -40 and 125 C, most changes of sign make ngspice solve the state again from scratch. On the schematic at -40 C with the rounded table, an order that changed the fewest controls between neighbours solved 218 states again, and the walk 9. On the extracted cell the sweep agreed with a cold operating point of states 0, 100, 229 and 249 within 82 nV at 27 C and 64 nV at -40 C.
 
 The table gives single runs of ``python3 -m ilisize.soa`` with the code of commit 77c35b3 on the extracted cell and the state table of commit b57abf1, under ``taskset -c 2-7`` while other jobs used cores 0 and 1.
 
@@ -650,4 +650,4 @@ The 2-core run missed the 50 minutes by about 13 and the 60 minutes by 2.7. Othe
 
 The range runs and the two DAC faults hold more than half of the CPU time, and their cost is the cost of a state. With mismatch a state takes about 0.33 CPU-s at 27 C, against 0.27 without, and the bench settings of section Benches leave little more to take. About 15 Newton iterations from a cold start are fixed by the rebuild of each analysis, and most of each iteration is spent in the 542 PSP instances of the extracted cell. Fewer states would cut it, but the specification sets 30 samples of 16 codes.
 
-Since that run the compression bench has gone back to six carrier periods after six of settling (section Transient benches), about 100 CPU-s a run, and the safe-operating-area bench has joined the sign-off with 15 runs of 32 to 54 CPU-s. With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). The whole run is then cheaper than the measured case, and the times of the run of the committed tree are those of section Sign-off.
+Since that run the compression bench has gone back to six carrier periods after six of settling (section Transient benches), about 100 CPU-s a run, and the safe-operating-area bench has joined the sign-off with 7 runs of 32 to 54 CPU-s. With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). The whole run is then cheaper than the measured case, and the times of the run of the committed tree are those of section Sign-off.

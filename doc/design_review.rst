@@ -89,7 +89,7 @@ Review of the plan changes after the first sign-off
      - The low codes are the worst case for the quads. At code 1 on the schematic at tt the quad VCE reads 1.51 V at 27 C and 1.66 V at -40 C, against the 1.6 V rating, and no bench runs every state.
      - serious
      - An operating-point sweep of all 256 states at every corner and at -40 and 125 C, as a command bench of the sign-off with its own row, which fails when a state is missing.
-     - The command bench soa and its row safe_operating_area at every corner and at -40, 27 and 125 C, which fails at -40 C, where the I quads reach 1.684 V at code 5, so the row stands in signoff/pending. tests/test_soa.py holds each rating just past and just inside.
+     - The command bench soa with its rows safe_operating_area_corners at every corner at 27 C and safe_operating_area at tt at -40, 27 and 125 C. The second fails at -40 C, where the I quads reach 1.684 V at code 5, so the row stands in signoff/pending. tests/test_soa.py holds each rating just past and just inside.
    * - 10
      - The wiring check missed control_range and could never gate CI
      - 1 Ohm of emitter wire costs about 0.5 dB at code 0 and 0.1 dB at code 10, so the range shrinks unseen.
