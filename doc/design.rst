@@ -498,7 +498,7 @@ A seed is written into the deck as given. A probe deck with ``.option seed`` sho
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 604092d, with an empty HOME on 8 cores, whose last line was SIGNOFF PASS. That commit had the refined table and not yet the row safe_operating_area, whose figures stand in section Safe operating area. The run took 27.1 min, of which 11.1 min were the benches and 13.6 min the five faults.
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit a88ca19, with an empty HOME under ``taskset -c 2-7`` on an 8-core machine, while another run used cores 0 and 1. Its last line was SIGNOFF OPEN, with only the row safe_operating_area open. The run took 30.6 min, of which 12.8 min were the benches and 15.7 min the five faults. The run of commit 604092d on all 8 cores, before the safe-operating-area rows, ended SIGNOFF PASS with the same figures for the rows it shared, except ip1db.
 
 .. list-table::
    :header-rows: 1
@@ -548,11 +548,21 @@ Sign-off
      - 0.349 ns
      - hbt_wcs_res_wcs
      - met
+   * - safe_operating_area
+     - at least 0%
+     - -5.25%
+     - tt at -40 C, VCE of xqi_quad_3
+     - missed, in signoff/pending
+   * - safe_operating_area_corners
+     - at least 0%
+     - 0.054%
+     - hbt_wcs_res_wcs
+     - met
    * - ip1db (stretch)
      - at least -15 dBm
-     - not measured at 2 of 5 corners
-     - hbt_wcs_res_wcs and hbt_wcs_res_bcs
-     - the two-period window of that commit did not settle, see section Transient benches
+     - -13.72 dBm
+     - hbt_bcs_res_wcs
+     - met
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
      - 4.18 deg
@@ -564,7 +574,7 @@ Sign-off
      - hbt_wcs_res_wcs
      - met
 
-DRC, LVS and extraction pass. All five faults are caught: tail_shrunk and iq_sense_inverted fail their rows, dac_bit_weight and dac_switch_miswired fail control_range, and load_resistor_open fails LVS.
+DRC, LVS and extraction pass. All five faults are caught. tail_shrunk reads gain_rms of 1.28 to 1.72 dB and iq_sense_inverted phase_rms of 104 to 106 deg, dac_bit_weight and dac_switch_miswired take control_range to 1.8 to 6.7 dB, and load_resistor_open fails LVS. In the run of commit 604092d the compression bench, then with a window of two carrier periods, measured no ip1db at the two hbt_wcs corners.
 
 The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1 of 30 samples (6.03 deg) and gave a control range of at most 12.1 dB in the run of commit 55c1161. The refined table of section State table removes the deterministic errors of each VGA, so the margins above are left for corners and mismatch, which the table never sees.
 
