@@ -182,7 +182,7 @@ Gain
 
 At code 127 each input device carries 3.21 mA, so gm = 124 mS and gm·re = 0.88. The base resistance adds rb/(β+1) = 0.11 Ohm. The transconductance is then Gm = gm / (1 + gm(re + rb/(β+1))) = 65 mS, and into 121 Ohm beside the 50 Ohm load (35.4 Ohm) the low-frequency gain of state 0 is 2.31, or +7.3 dB. The output pole and the input pair's fall of current gain at 60 GHz take about 3 dB off this.
 
-The degeneration also makes the gain grow more slowly than the current. Code 90 gives 0.83 of the transconductance of code 127, not 0.71, so the 45 degree states of a table rounded from a·cos θ and a·sin θ come out about 1.3 dB above the 0 degree states. The refined table of a later step removes this deterministic error.
+The degeneration also makes the gain grow more slowly than the current. Code 90 gives 0.83 of the transconductance of code 127, not 0.71, so the 45 degree states of a table rounded from a·cos θ and a·sin θ come out about 1.3 dB above the 0 degree states. The refined table (section State table) removes this deterministic error.
 
 Supply current
 ~~~~~~~~~~~~~~
