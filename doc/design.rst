@@ -660,4 +660,4 @@ The 2-core run missed the 50 minutes by about 13 and the 60 minutes by 2.7. Othe
 
 The range runs and the two DAC faults hold more than half of the CPU time, and their cost is the cost of a state. With mismatch a state takes about 0.33 CPU-s at 27 C, against 0.27 without, and the bench settings of section Benches leave little more to take. About 15 Newton iterations from a cold start are fixed by the rebuild of each analysis, and most of each iteration is spent in the 542 PSP instances of the extracted cell. Fewer states would cut it, but the specification sets 30 samples of 16 codes.
 
-Since that run the compression bench has gone back to six carrier periods after six of settling (section Transient benches), about 100 CPU-s a run, and the safe-operating-area bench has joined the sign-off with 7 runs of 32 to 54 CPU-s. With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). A clean clone of commit a88ca19, with the refined table, the six-period compression window and the safe-operating-area rows, ran under ``taskset -c 0,1`` while a second clone used the other six cores. Its tests took 68 s, its benches 40.9 min, and it had not finished its faults when the whole run passed 63 minutes. So the committed tree misses the 60 minutes on 2 cores as well. The range runs and the two DAC faults stay the largest part, and the cost of a state on the extracted cell is where the next cut has to come from.
+Since that run the compression bench has gone back to six carrier periods after six of settling (section Transient benches), about 100 CPU-s a run, and the safe-operating-area bench has joined the sign-off with 7 runs of 32 to 54 CPU-s. With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). A clean clone of commit a88ca19, with the refined table, the six-period compression window and the safe-operating-area rows, ran under ``taskset -c 0,1`` while a second clone used the other six cores. Its tests took 68 s, its benches 40.9 min and its faults 21.0 min, and the whole run took 63.9 min and ended SIGNOFF OPEN, with only safe_operating_area open. So the committed tree misses the 60 minutes on 2 cores as well. The range runs and the two DAC faults stay the largest part, and the cost of a state on the extracted cell is where the next cut has to come from.
