@@ -66,7 +66,12 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
-def ngspice(folder, deck, log, environment=None):
+def environment(extra=None):
+    """The environment of a single-threaded run on the kit."""
+    return os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"} | (extra or {})
+
+
+def ngspice(folder, deck, log, extra=None):
     """Runs one deck of folder in one single-threaded ngspice beside the kit's start-up file; returns its output.
 
     A run that exits non-zero or prints an error fails, and its log stays in the folder.
@@ -75,9 +80,8 @@ def ngspice(folder, deck, log, environment=None):
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as start:
         start.write("set num_threads=1\n")
-    environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"} | (environment or {})
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment(extra), stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise IlisizeError("ngspice is not on PATH") from None
@@ -96,14 +100,14 @@ def run(job, root=RUNS):
     text = _deck_text(job)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
-    environment = os.environ | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder.resolve())}
+    extra = {"SIGNOFF_DIR": str(folder.resolve())}
     try:
-        output = ngspice(folder, "deck.sp", "run.log", {"SIGNOFF_DIR": str(folder.resolve())})
+        output = ngspice(folder, "deck.sp", "run.log", extra)
     except IlisizeError as error:
         raise IlisizeError(f"job {job.name} failed: {error}") from None
     values = figures(output)
     if job.post:
-        post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", job.post], cwd=Path.cwd(), env=environment,
+        post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", job.post], cwd=Path.cwd(), env=environment(extra),
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (folder / "post.log").write_text(post.stdout)
         if post.returncode != 0:
