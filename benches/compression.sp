@@ -62,26 +62,30 @@ foreach index 6 5 4 3 2 1 0
   let level = logic * bit(state_code_q[0], weight)
   alter vdq{$index} = level
 end
-* 32 points per carrier period, 6 periods kept after 6 periods of settling. The gain still drifts
+* 24 points per carrier period, 6 periods kept after 6 periods of settling. The gain still drifts
 * near compression, so a shorter window reads another figure: with the refined table, 2 periods
 * after 2 read ip1db 0.47 dB lower at tt and failed the settling check at both hbt_wcs corners.
+* 24 points read ip1db 0.03 dB lower than 32 at tt, hbt_wcs_res_wcs and hbt_bcs_res_bcs, and 16
+* points 0.08 dB lower (design document, section Transient benches).
 let period = 1 / 60g
-let time_step = period / 32
+let time_step = period / 24
 let start = 6 * period
 let stop = 12 * period
-let kept = 6 * 32
+let kept = 6 * 24
 set wr_vecnames
 set wr_singlescale
 set numdgt = 12
-* Each level costs about 6 CPU-seconds on the extracted cell, so the steps are dense only
-* around the compression point and the lowest two give the small-signal gain.
+* Each level costs about 4 CPU-seconds on the extracted cell, so the steps are dense only
+* around the compression point and the lowest two give the small-signal gain. The dense steps
+* start at the row's limit of -15 dBm, since a cell compressed by 1 dB there fails whatever the
+* level below it.
 setplot new
 set results = $curplot
 let small_signal_db = 0
 let gain_db = 0
 let compression_db = 0
 let level = 0
-foreach power_dbm -40 -30 -18 -15 -13 -12 -11 -10 -9 -7 -5
+foreach power_dbm -40 -30 -15 -13 -12 -11 -10 -9 -7 -5
   * The differential I amplitude gives the power into 100 ohm, and each input pin carries half of it.
   let amplitude = sqrt(2 * 100 * 1m * 10 ^ ($power_dbm / 10)) / 2
   alter @vinip[sin] = [ 0 $&amplitude 60g 0 0 0 ]

@@ -58,8 +58,8 @@ vstep control_step 0 pulse(0 1 0 20p 20p 1 2)
 define bit(code, weight) floor(code / weight) - 2 * floor(code / (2 * weight))
 let edge = 20p
 let delay = 100p
-* 32 points per carrier period
-let time_step = 1 / (60g * 32)
+* 24 points per carrier period
+let time_step = 1 / (60g * 24)
 * The run ends 1 ns after the control step. A design that is still beyond the limits then fails
 * in the post script rather than reading short.
 let stop = 1.1n
