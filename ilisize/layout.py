@@ -712,6 +712,9 @@ GATE_LANDING = (-1.43, -0.23)
 SOURCE_BUS = (-2.0, -1.7)
 SOURCE_TOP = -1.67
 DRAIN_BUS = (0.25, 0.75)
+# the widest switch strip that keeps the Metal1 space of 0.18 um at the 0.51 um finger pitch, and no
+# wider than 0.3 um, beside which the space grows (M1.e)
+SWITCH_STRIP_MOST = 0.3
 HANGING = 1.0
 DAC_ROWS = range(1, 16, 2)
 
@@ -1097,6 +1100,13 @@ def dac_layout(path, devices, flows, rows, columns, library=None):
     drains = []
     for bit in reversed(range(bits)):
         fingers = switches[bit].parameters["ng"]
+        # An inner strip collects the current of the fingers on both sides of it, so it is widened
+        # over the kit PCell's 0.16 um Metal1 for that current, up to the width that keeps the Metal1
+        # space to the next strip.
+        strip_width = wire_width(2 * unit * 2**bit / fingers, METAL1, least=0.16)
+        if strip_width > SWITCH_STRIP_MOST + 1e-9:
+            raise IlisizeError(f"DAC {path}: the switch fingers of bit {bit} need Metal1 strips of {strip_width:g} um, "
+                               f"wider than the {SWITCH_STRIP_MOST:g} um that their pitch leaves")
         centre_x, width, side = collector[bit]
         if bit < bits - 1:
             # a piece starts no further left than the staircase from its collector rises
@@ -1111,6 +1121,8 @@ def dac_layout(path, devices, flows, rows, columns, library=None):
             if strip % 2:
                 drains.append(middle)
                 shapes.append((METAL1, (left, switch_y + switch_height[bit] - 0.1, left + 0.16, drain_top)))
+                if strip_width > 0.16:
+                    shapes.append((METAL1, (middle - strip_width / 2, switch_y, middle + strip_width / 2, drain_top)))
                 via_y = switch_y + tallest + sum(DRAIN_BUS) / 2
                 shapes.append((METAL1, centred(middle, via_y, 0.21, 0.29)))
                 shapes.append((VIA1, centred(middle, via_y, VIA)))
@@ -1120,6 +1132,9 @@ def dac_layout(path, devices, flows, rows, columns, library=None):
                 shapes.append((VIA1, centred(*contact, VIA)))
             else:
                 shapes.append((METAL1, (left, switch_y + SOURCE_BUS[0], left + 0.16, switch_y + 0.1)))
+                if strip_width > 0.16:
+                    shapes.append((METAL1, (middle - strip_width / 2, switch_y + SOURCE_BUS[0],
+                                            middle + strip_width / 2, switch_y + switch_height[bit])))
         last_gate = x + (fingers - 1) * finger_pitch + 0.34 + switch_length
         last_contact = x + (fingers if fingers % 2 else fingers - 1) * finger_pitch + 0.15
         shapes.append((GATPOLY, (x + 0.34, switch_y - 0.6, max(last_gate, last_contact + 0.15), switch_y - 0.13)))

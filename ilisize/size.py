@@ -103,7 +103,7 @@ DIVIDER_WIDTH_UM = 1.0
 NARROW_WIDTH_UM = 0.5
 # sizes carried from the design document, section Circuit, which the equations here do not set
 SWITCH_LENGTH_UM = 0.13
-SEGMENT_UNITS = 1
+SEGMENT_UNITS = 2
 KEEPER = {"keeper_width": 0.3, "keeper_length": 2.0}
 SIGN_DRIVER = {"pair_width": 10.0, "pair_length": 0.13, "cascode_width": 6.0, "cascode_length": 0.45, "follower_nx": 1}
 DAC_BITS = range(1, 11)

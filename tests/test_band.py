@@ -134,7 +134,7 @@ def test_stand_in_phase_follows_its_q_section():
         return 2 * side * 40e-3 / 127 * ((1 - 2 * sign_i) * code_i + (1 - 2 * sign_q) * code_q * quadrature)
 
     expected = {frequency: post.phase_rms_deg([gain(frequency, *controls) for controls in states]) for frequency in FREQUENCIES_GHZ}
-    assert [round(expected[frequency], 3) for frequency in FREQUENCIES_GHZ] == [5.220, 5.328, 5.448, 5.578]
+    assert [round(expected[frequency], 3) for frequency in FREQUENCIES_GHZ] == [5.183, 5.308, 5.442, 5.587]
     names = tuple(f"phase_rms_{frequency}ghz_deg" for frequency in FREQUENCIES_GHZ) + ("phase_rms_max_deg",)
     job = runner.Job("band_stand_in", Path("benches/band.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
                      kit.corners()["tt"], figures=names, post="python3 benches/states_post.py band")

@@ -180,8 +180,8 @@ def stand_in_compression_db(cubic, power_dbm):
 
 def test_stand_in_compresses_as_its_cubic():
     # tests/cases/vector_modulator_transient.spice gives the I path 40 mS / 127 a code * (1 - 10 v^2) v, and state 0 of
-    # the table is the I code +125 and the Q code -2. The fundamental is 125 (1 - 7.5 A^2) - j2 codes, which falls
-    # 1 dB below its gain at -40 dBm at A^2 = 0.014522, 72.6 uW, -11.390 dBm.
+    # the table is the I code +124 and the Q code -1. The fundamental is 124 (1 - 7.5 A^2) - j1 codes, which falls
+    # 1 dB below its gain at -40 dBm at A^2 = 0.014519, 72.6 uW, -11.391 dBm.
     # The bench steps in 1 dB and interpolates between -12 dBm (0.862 dB) and -11 dBm (1.100 dB), which reads -11.42 dBm.
     def compression_db(power_dbm):
         return stand_in_compression_db(10, power_dbm)
@@ -189,28 +189,30 @@ def test_stand_in_compresses_as_its_cubic():
     interpolated = -12 + (1 - compression_db(-12)) / (compression_db(-11) - compression_db(-12))
     assert interpolated == pytest.approx(-11.42, abs=0.005)
     # 2 * 40 mS * 25 ohm against 20 fF at 60 GHz gives 1.9314 - j0.3641 at 127 codes, as in the states bench test,
-    # and |125 - j2| codes of it is 5.731 dB
+    # and |124 - j1| codes of it is 5.660 dB
     side = 1 / (1 / 50 + 1 / 50 + 2j * math.pi * 60e9 * 20e-15)
     small_signal_db = 20 * math.log10(abs(2 * side * 40e-3 / 127 * stand_in_fundamental(10, -40)))
-    assert small_signal_db == pytest.approx(5.731, abs=1e-3)
+    assert small_signal_db == pytest.approx(5.660, abs=1e-3)
     job = runner.Job("compression_stand_in", Path("benches/compression.sp"), Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("ip1db_dbm", "small_signal_gain_db"), post="python3 benches/compression_post.py")
     result = runner.run(job)
-    assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=0.01)
-    assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=0.05)
-    assert result.figures["ip1db_dbm"] == pytest.approx(-11.390, abs=0.1)
+    # At 24 points a carrier period the Gear integration reads the small-signal gain 0.014 dB and the figure 0.052 dB
+    # low, against 0.03 dB at 32 points.
+    assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=0.02)
+    assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=0.08)
+    assert result.figures["ip1db_dbm"] == pytest.approx(-11.391, abs=0.1)
     # -11 dBm is the first level compressed by more than 1.02 dB, so the sweep ends there
-    assert len(post.read(result.folder / "compression.dat")) == 7
+    assert len(post.read(result.folder / "compression.dat")) == 6
 
 
-@pytest.mark.parametrize("cubic, levels", [(11.6, 7), (11.85, 6)])
+@pytest.mark.parametrize("cubic, levels", [(11.6, 6), (11.85, 5)])
 def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
     # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.008 dB, which ends no sweep, and with 11.85
     # by 1.031 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
-    # The bench reads every drive level about 0.03 dB under its setting, so the figure is held to 0.05 dB
+    # The bench reads the figure about 0.05 dB low at 24 points a carrier period, so it is held to 0.08 dB
     # as in the test above.
     compression_12 = stand_in_compression_db(cubic, -12)
-    assert (compression_12 > 1.02) == (levels == 6)
+    assert (compression_12 > 1.02) == (levels == 5)
     assert 1 < compression_12 < 1.04
     netlist = folder / "stand_in.spice"
     text = (ROOT / "tests/cases/vector_modulator_transient.spice").read_text()
@@ -222,4 +224,4 @@ def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
     assert len(post.read(result.folder / "compression.dat")) == levels
     compression_13 = stand_in_compression_db(cubic, -13)
     expected = -13 + (1 - compression_13) / (compression_12 - compression_13)
-    assert result.figures["ip1db_dbm"] == pytest.approx(expected, abs=0.05)
+    assert result.figures["ip1db_dbm"] == pytest.approx(expected, abs=0.08)

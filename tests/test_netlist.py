@@ -27,7 +27,8 @@ def test_binary_dac_widths():
     assert widths == [2.0 * 2**bit for bit in range(7)]
     assert [sources[f"mi_source_{bit}"].parameters["ng"] for bit in range(7)] == [2**bit for bit in range(7)]
     switches = {device.name: device for device in design.devices if device.name.startswith("mi_switch_")}
-    assert [switches[f"mi_switch_{bit}"].parameters["ng"] for bit in range(7)] == [2**bit for bit in range(7)]
+    # switch fingers of two units
+    assert [switches[f"mi_switch_{bit}"].parameters["ng"] for bit in range(7)] == [1, 1, 2, 4, 8, 16, 32]
 
 
 def test_switch_fingers_follow_the_segment_size():
@@ -60,7 +61,7 @@ def test_no_ideal_element():
     (lambda text: text.replace("i = 2.0", "i = -2.0"), "must be positive"),
     (lambda text: text.replace("q = 2.0", "q = 2.0\nx = 1.0"), "dac.unit_width.x is not a size"),
     (lambda text: text.replace("bits = 7", "bits = 7.5"), "not a whole number"),
-    (lambda text: text.replace("segment_units = 1", "segment_units = 6"), "not a power of 2"),
+    (lambda text: text.replace("segment_units = 2", "segment_units = 6"), "not a power of 2"),
     (lambda text: text.replace("nx = 4", "nx = 12"), "outside the 1 to 10 emitters"),
     (lambda text: text + "\n[mystery]\nsize = 1\n", "[mystery] is not one"),
     (lambda text: "", "[input_pair] is missing"),
