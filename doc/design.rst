@@ -380,7 +380,50 @@ Transient benches
 
 The transition bench takes the final value of each step from an AC point at 60 GHz of the target state at its own operating point, run in the same deck before the transient. The final output carrier is that gain times the carrier of the transient's own differential I input. The settle time runs from the midpoint of the control step to the end of the last one-period window, slid one sample at a time, whose carrier lies beyond 6 degrees or 1 dB of the final value. It is also read against the last window of the run, and the later reading is the figure, because the AC point is small-signal and sees the slow nodes already settled. A run whose output is still beyond 6 degrees or 1 dB of the AC value at its end fails. The transient ends 1 ns after the step, so a design that settles later fails the row rather than reading short. An earlier form of the bench ran to 2 ns and took the final value from its own last ten carrier periods, so an output that followed 1 - 0.9 exp(-t/10 ns) read 1.37 ns and passed.
 
-The drive of the transition bench is 20 mV peak differential, so its gain should match the AC gain. At tt on the extracted cell, at the end of the run, it lies 0.42 degrees and 0.074 dB below the AC gain for the step to state 8, and 0.28 degrees and 0.11 dB below for the step to state 4. With 24 and 16 points a carrier period the first gap grew to 1.03 degrees and 0.14 dB and to 2.63 degrees and 0.36 dB, so most of it is integration error, and the bench keeps 32 points a period.
+The drive of the transition bench is 20 mV peak differential, so its gain should match the AC gain. At tt on the extracted cell, at the end of the run, it lies 0.42 degrees and 0.074 dB below the AC gain for the step to state 8, and 0.28 degrees and 0.11 dB below for the step to state 4. With 24 and 16 points a carrier period the first gap grew to 1.03 degrees and 0.14 dB and to 2.63 degrees and 0.36 dB, so most of it is integration error. The settle time moves much less, because it is read against both the AC value and the end of the run, and both transient benches now run at 24 points a period.
+
+The table compares the benches of commit 9d8023a, at 32 points a period, with 24 and 16 points, each run once by the sign-off on the extracted netlist of that commit, six runs side by side on six cores. The limits of the CI plan are 2% of the settle time and 0.2 dB of ip1db. At 24 points every settle time lies within 1.3% and every ip1db within 0.03 dB. At 16 points the settle times moved by 2.4% to 4.6% and ip1db by 0.08 dB, so 16 points are not taken. The compression bench also no longer runs -18 dBm. A cell that is compressed by 1 dB at -15 dBm fails the row whatever lies below, and at every corner of the table the crossing lies above -13 dBm, where -18 dBm is not one of the two levels that the figure is read between.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - 32 points
+     - 24 points
+     - 16 points
+   * - transition
+     - tt
+     - 0.3098 ns
+     - 0.3136 ns
+     - 0.3213 ns
+   * - transition
+     - hbt_wcs_res_wcs
+     - 0.3489 ns
+     - 0.3504 ns
+     - 0.3650 ns
+   * - transition
+     - hbt_bcs_res_bcs
+     - 0.2739 ns
+     - 0.2747 ns
+     - 0.2806 ns
+   * - compression
+     - tt
+     - -12.117 dBm
+     - -12.143 dBm
+     - -12.192 dBm
+   * - compression
+     - hbt_wcs_res_wcs
+     - -11.655 dBm
+     - -11.678 dBm
+     - -11.722 dBm
+   * - compression
+     - hbt_bcs_res_bcs
+     - -12.822 dBm
+     - -12.846 dBm
+     - -12.898 dBm
+
+A transition run took 219 s at 32 points, 158 s at 24 and 60 s at 16, and a compression run 165 s, 114 s and 73 s (the last without -18 dBm), each the mean of the three runs. The stand-in tests of both benches read the Gear integration's lag at 24 points against their hand calculations, 0.23 degrees and 0.013 dB on the transition and 0.05 dB on ip1db, and hold the figures to bounds that say so.
 
 The compression bench keeps six carrier periods of each level after six of settling and stops after the first level that it reads more than 1.02 dB under the lowest, since no later level moves the figure. A window of two periods after two agreed within 0.02 dB with the first table, but with the refined table it read ip1db 0.47 dB lower at tt and failed its own settling check at both hbt_wcs corners in the sign-off run of commit 604092d, because the gain still drifts near compression. Four periods after two read 0.17 to 0.21 dB lower than six after six at tt and the two hbt_wcs corners, at the edge of the 0.2 dB that a shorter bench may move the figure, so the bench keeps the first window and only the early stop. Those three runs of six after six took 99 to 117 s, each alone on a core of the runner with others running beside it.
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from post_scripts import assert_fails_with
+from post_scripts import assert_fails_with, bench_at_points
 
 from ilisize import kit, runner, table
 
@@ -178,7 +178,19 @@ def stand_in_compression_db(cubic, power_dbm):
     return -20 * math.log10(abs(stand_in_fundamental(cubic, power_dbm)) / abs(stand_in_fundamental(cubic, -40)))
 
 
-def test_stand_in_compresses_as_its_cubic():
+# Bounds of the stand-in's small-signal gain and figure against the hand calculation at each number of points a
+# carrier period. The Gear integration reads every level about 0.03 dB low at 32 points, and the small-signal gain
+# 0.014 dB and the figure 0.052 dB low at 24, the committed setting (design document, section Transient benches).
+STAND_IN_BOUNDS = {32: {"gain_db": 0.01, "ip1db_db": 0.05}, 24: {"gain_db": 0.02, "ip1db_db": 0.08}}
+
+
+def stand_in_deck(points, folder):
+    deck = Path("benches/compression.sp")
+    return deck if points == 24 else bench_at_points(deck, points, folder)
+
+
+@pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
+def test_stand_in_compresses_as_its_cubic(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice gives the I path 40 mS / 127 a code * (1 - 10 v^2) v, and state 0 of
     # the table is the I code +124 and the Q code -1. The fundamental is 124 (1 - 7.5 A^2) - j1 codes, which falls
     # 1 dB below its gain at -40 dBm at A^2 = 0.014519, 72.6 uW, -11.391 dBm.
@@ -193,24 +205,24 @@ def test_stand_in_compresses_as_its_cubic():
     side = 1 / (1 / 50 + 1 / 50 + 2j * math.pi * 60e9 * 20e-15)
     small_signal_db = 20 * math.log10(abs(2 * side * 40e-3 / 127 * stand_in_fundamental(10, -40)))
     assert small_signal_db == pytest.approx(5.660, abs=1e-3)
-    job = runner.Job("compression_stand_in", Path("benches/compression.sp"), Path("tests/cases/vector_modulator_transient.spice"),
-                     kit.corners()["tt"], figures=("ip1db_dbm", "small_signal_gain_db"), post="python3 benches/compression_post.py")
+    job = runner.Job(f"compression_stand_in_{points}", stand_in_deck(points, tmp_path),
+                     Path("tests/cases/vector_modulator_transient.spice"), kit.corners()["tt"],
+                     figures=("ip1db_dbm", "small_signal_gain_db"), post="python3 benches/compression_post.py")
     result = runner.run(job)
-    # At 24 points a carrier period the Gear integration reads the small-signal gain 0.014 dB and the figure 0.052 dB
-    # low, against 0.03 dB at 32 points.
-    assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=0.02)
-    assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=0.08)
+    bounds = STAND_IN_BOUNDS[points]
+    assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=bounds["gain_db"])
+    assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=bounds["ip1db_db"])
     assert result.figures["ip1db_dbm"] == pytest.approx(-11.391, abs=0.1)
     # -11 dBm is the first level compressed by more than 1.02 dB, so the sweep ends there
     assert len(post.read(result.folder / "compression.dat")) == 6
 
 
+@pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
 @pytest.mark.parametrize("cubic, levels", [(11.6, 6), (11.85, 5)])
-def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
+def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels, points):
     # At -12 dBm the stand-in with cubic 11.6 is compressed by 1.008 dB, which ends no sweep, and with 11.85
     # by 1.031 dB, which does. Both cross 1 dB there, so the figure is the same with or without -11 dBm.
-    # The bench reads the figure about 0.05 dB low at 24 points a carrier period, so it is held to 0.08 dB
-    # as in the test above.
+    # The figure is held to the bounds of the test above.
     compression_12 = stand_in_compression_db(cubic, -12)
     assert (compression_12 > 1.02) == (levels == 5)
     assert 1 < compression_12 < 1.04
@@ -218,10 +230,10 @@ def test_sweep_ends_after_the_first_level_past_1_02_db(folder, cubic, levels):
     text = (ROOT / "tests/cases/vector_modulator_transient.spice").read_text()
     assert text.count("(1 - 10 * v(INIP, ININ) * v(INIP, ININ))") == 1
     netlist.write_text(text.replace("(1 - 10 * v(INIP, ININ)", f"(1 - {cubic} * v(INIP, ININ)"))
-    job = runner.Job("compression_stop", Path("benches/compression.sp"), netlist, kit.corners()["tt"],
+    job = runner.Job("compression_stop", stand_in_deck(points, folder), netlist, kit.corners()["tt"],
                      figures=("ip1db_dbm",), post="python3 benches/compression_post.py")
     result = runner.run(job, root=folder / "runs")
     assert len(post.read(result.folder / "compression.dat")) == levels
     compression_13 = stand_in_compression_db(cubic, -13)
     expected = -13 + (1 - compression_13) / (compression_12 - compression_13)
-    assert result.figures["ip1db_dbm"] == pytest.approx(expected, abs=0.08)
+    assert result.figures["ip1db_dbm"] == pytest.approx(expected, abs=STAND_IN_BOUNDS[points]["ip1db_db"])

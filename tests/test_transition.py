@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from post_scripts import assert_fails_with
+from post_scripts import assert_fails_with, bench_at_points
 
 from ilisize import kit, runner
 
@@ -300,7 +300,14 @@ def test_grid_without_whole_periods_fails():
         post.samples_per_period(times)
 
 
-def test_stand_in_settles_as_its_control_filters():
+# Bounds of the stand-in's figures against the hand calculation at each number of points a carrier period. The Gear
+# integration lags the carrier by about 0.13 deg and 0.01 dB at 32 points and 0.23 deg and 0.013 dB at 24, the
+# committed setting (design document, section Transient benches).
+STAND_IN_BOUNDS = {32: {"settle_ns": 0.01, "deg": 0.2, "db": 0.01}, 24: {"settle_ns": 0.02, "deg": 0.3, "db": 0.02}}
+
+
+@pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
+def test_stand_in_settles_as_its_control_filters(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice filters the signs with 100 ps and the codes with 200 ps, and its
     # output is 2 * 40 mS * (25 ohm beside 20 fF) / 127 = (1.9314 - j0.3641) / 127 times the I input a code, as in the
     # compression test. The table gives state 0 the I code +124 and the Q code -1, state 8 -125 and +2, and state 4
@@ -315,21 +322,23 @@ def test_stand_in_settles_as_its_control_filters():
     # The last window outside ends about half a period, 0.0083 ns, after the time at which its middle settles.
     # Near 6 deg the phase of this step moves by only 33 deg/ns. The reading of a one-period window ripples by about
     # 0.3 deg about the smooth envelope, since the envelope changes within the window, and the Gear integration lags
-    # by about 0.23 deg at 24 points a carrier period (end_0_to_8_deg, 0.13 deg at 32 points), so its settle time is
-    # held to 0.02 ns.
+    # as in STAND_IN_BOUNDS, and the bounds of its settle time follow.
     # The run's last window is centred 0.982 ns after the step, where the 0 to 4 step is still u = 0.0074 from its end,
     # at -0.42 deg and -0.064 dB.
-    job = runner.Job("transition_stand_in", Path("benches/transition.sp"), Path("tests/cases/vector_modulator_transient.spice"),
+    deck = Path("benches/transition.sp")
+    if points != 24:
+        deck = bench_at_points(deck, points, tmp_path)
+    bounds = STAND_IN_BOUNDS[points]
+    job = runner.Job(f"transition_stand_in_{points}", deck, Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("settle_ns", "settle_0_to_8_ns", "settle_0_to_4_ns"),
                      post="python3 benches/transition_post.py")
     result = runner.run(job)
     assert post.read_gain(result.folder / "transition_0_8_gain.dat") == pytest.approx(-1.8953 + 0.3888j, abs=2e-4)
     assert post.read_gain(result.folder / "transition_0_4_gain.dat") == pytest.approx(0.3707 + 1.8829j, abs=2e-4)
     assert result.figures["settle_0_to_8_ns"] == pytest.approx(0.2953 + 0.0083, abs=0.003)
-    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4731 + 0.0083, abs=0.02)
+    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4731 + 0.0083, abs=bounds["settle_ns"])
     assert result.figures["settle_ns"] == result.figures["settle_0_to_4_ns"]
-    assert result.figures["end_0_to_8_deg"] == pytest.approx(0, abs=0.3)
-    # The Gear integration at 24 points a carrier period reads the carrier 0.013 dB low.
-    assert result.figures["end_0_to_8_db"] == pytest.approx(20 * math.log10(0.997), abs=0.02)
-    assert result.figures["end_0_to_4_deg"] == pytest.approx(-0.42, abs=0.3)
-    assert result.figures["end_0_to_4_db"] == pytest.approx(-0.064, abs=0.02)
+    assert result.figures["end_0_to_8_deg"] == pytest.approx(0, abs=bounds["deg"])
+    assert result.figures["end_0_to_8_db"] == pytest.approx(20 * math.log10(0.997), abs=bounds["db"])
+    assert result.figures["end_0_to_4_deg"] == pytest.approx(-0.42, abs=bounds["deg"])
+    assert result.figures["end_0_to_4_db"] == pytest.approx(-0.064, abs=bounds["db"])
