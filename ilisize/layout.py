@@ -137,8 +137,11 @@ def current_limits():
 
 
 def wire_width(current, layer, least=WIRE):
-    """The narrowest wire of a layer that carries current in mA."""
-    return max(least, snap_up(current / current_limits()[layer]))
+    """The narrowest wire of a layer that carries current in mA, in whole steps of two grid units.
+
+    A wire of an odd number of grid units centred on a grid point would put its edges half a unit off the grid.
+    """
+    return max(least, round(2 * snap_up(current / current_limits()[layer] / 2), 3))
 
 
 def via_array(layer, box, enclosure=0.06, end=None):
@@ -1672,7 +1675,8 @@ class Router:
         return found
 
     def width(self, current, radius):
-        needed = snap_up(current / self.density) if current > 0 else WIRE
+        # whole steps of two grid units, as in wire_width, since a route is drawn about its centre line
+        needed = round(2 * snap_up(current / self.density / 2), 3) if current > 0 else WIRE
         return min(max(WIRE, needed), capacity_width(radius))
 
     def route(self, net, pins, current):

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import gdstk
@@ -265,15 +266,16 @@ def test_drawn_cell_is_on_the_grid(drawn):
     assert off_grid_corners(top) == []
 
 
-# The first sizing gives the reference resistor 52.7 um, and the generator then drew wires on Metal2, Metal4 and
-# Metal5 with corners off the 5 nm grid (3.1 Offgrid in the kit's DRC), for example from x = 1.477 to 4.223.
-# 52.0, 52.6 and 52.8 um drew on the grid. The cause is not found yet, so the first sizing is not adopted.
-@pytest.mark.xfail(strict=True, reason="reference resistor of 52.7 um draws wires off the 5 nm grid")
-def test_first_sizing_reference_length_draws_on_the_grid(tmp_path):
+# A reference resistor of 52.5 or 52.7 um, the one of the first sizing, once gave some wires a width of an odd
+# number of grid units, which drawn about a centre line on the grid put their edges half a unit off it (3.1 Offgrid in
+# the kit's DRC), for example a Metal5 bridge 1.935 um wide from x = 9.1075 to 11.0425.
+@pytest.mark.parametrize("length", [52.5, 52.7])
+def test_reference_length_draws_on_the_grid(tmp_path, length):
     text = SIZES.read_text()
-    assert "length = 52.0" in text
+    found = re.search(r"^\[reference\]\n(?:.*\n)*?length = ([\d.]+)$", text, re.M)
+    assert found, "the sizes give no reference length"
     changed = tmp_path / "sizes.toml"
-    changed.write_text(text.replace("length = 52.0", "length = 52.7", 1))
+    changed.write_text(text[:found.start(1)] + f"{length}" + text[found.end(1):])
     path = tmp_path / f"{CELL}.gds"
     layout.write(changed, path)
     top = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == CELL)

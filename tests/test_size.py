@@ -203,7 +203,7 @@ def test_vga_at_low_frequency_against_the_closed_form(table, limits):
     levels = size.stack(design, table, "tt", typical, 127, 0)
     current = size.unit_current(design, typical) * 127 / 2
     device = size.conducting(table, "tt", "typ", 4, levels["collector_i_v"] - levels["tail_i_v"], current, 1.6)
-    load = size.hand.rppd_ohm(4.0, 1.6)
+    load = size.hand.rppd_ohm(design["load"]["width"], design["load"]["length"])
     expected = size.low_frequency_transconductance(device.gm, device.re, device.rb, device.beta) * load * 50 / (load + 50)
     gain = size.vga_gain(design, table, "tt", typical, 127, frequency=1e6)
     assert abs(gain) == pytest.approx(expected, rel=0.01)
