@@ -7,7 +7,7 @@ CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
 SOURCES := $(wildcard ilisize/*.py) pyproject.toml
 
-.PHONY: all netlist layout table characterise size signoff test clean
+.PHONY: all netlist layout table characterise size optimise signoff test clean
 
 all: signoff
 
@@ -44,6 +44,14 @@ characterise: $(VENV)/installed
 # The first sizing is its own step and never a prerequisite, so a build never overwrites sizes changed since.
 size: $(VENV)/installed
 	$(ILISIZE) size --out $(SIZES)
+
+# The study is its own step and never a prerequisite. It runs the tuned study and the random baseline with the same
+# count of trials and seed, then reports both and plots their convergence.
+OPTIMISE_TRIALS ?= 200
+optimise: $(VENV)/installed
+	$(ILISIZE) optimise run --study $(CELL)_tpe --sampler tpe --trials $(OPTIMISE_TRIALS)
+	$(ILISIZE) optimise run --study $(CELL)_random --sampler random --trials $(OPTIMISE_TRIALS)
+	$(ILISIZE) optimise report --studies $(CELL)_tpe $(CELL)_random
 
 signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/table/$(CELL)_states.csv
 	signoff run signoff/$(CELL).toml

@@ -49,19 +49,19 @@ The cell is generated from sizes/vector_modulator.toml. ilisize/circuit.py turns
    * - block
      - devices
    * - input pair, per VGA
-     - two npn13G2 with Nx = 4, bases biased from VB through 2.20 kOhm of rppd
+     - two npn13G2 with Nx = 4, bases biased from VB through 2.09 kOhm of rppd
    * - quad, per VGA
      - four npn13G2 with Nx = 2, collectors on OUTP and OUTN
    * - DAC, per VGA
-     - seven binary-weighted sg13_lv_nmos sources of 2 um by 0.5 um per unit, each with a series switch of 2 um by 0.13 um per unit, in fingers of two units, driven by its bit, and a keeper
+     - seven binary-weighted sg13_lv_nmos sources of 2 um by 0.5 um per unit, each with a series switch of 2 um by 0.13 um per unit driven by its bit, and a keeper
    * - reference
-     - 13.7 kOhm of rppd from VDD into a diode-connected sg13_lv_nmos of 8 um by 0.5 um
+     - 13.5 kOhm of rppd from VDD into a diode-connected sg13_lv_nmos of 8 um by 0.5 um
    * - bias
      - an rppd divider from VDD giving VB (input bases, cascode gates) and VLOGIC (threshold of the sign driver)
    * - sign driver, per VGA
-     - an lv nmos pair of 10 um by 0.13 um steering 100 uA, thick-oxide sg13_hv_nmos cascodes of 6 um by 0.45 um with keepers, 3.99 kOhm rppd loads and npn13G2 followers with 48.1 kOhm rppd pull-downs
+     - an lv nmos pair of 10 um by 0.13 um steering 101 uA, thick-oxide sg13_hv_nmos cascodes of 6 um by 0.45 um with keepers, 4.25 kOhm rppd loads and npn13G2 followers with 44.3 kOhm rppd pull-downs
    * - loads
-     - two rppd resistors of 138 Ohm
+     - two rppd resistors of 121 Ohm
    * - decoupling
      - five cap_cmim of 20 um square on VDD and one of 10 um square on each of VREF, VB and VLOGIC
 
@@ -135,12 +135,12 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The committed sizes are those that ``ilisize size`` computes from the characterisation and the limits (doc/first_sizing.rst), and the hand calculation below, which ilisize/hand.py carries out from the sizes, checks them. They replaced hand sizes that differed in the geometry of nine rppd resistors. The first sizing was held back while its 52.7 um reference resistor made the layout generator draw wires off the 5 nm grid. The cause was a wire width of an odd number of grid units drawn about a centre line on the grid, and every width is now a whole number of 10 nm. The first sizing widened the loads from 4 um to 4.5 um, because each 4 um load carried 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd. Each 4.5 um load carries 5.0 mA there, 1.11 mA/um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The first sizes come from the hand calculation below, which ilisize/hand.py carries out from the sizes. ``ilisize size`` now computes the sizes from the characterisation and the limits (doc/first_sizing.rst). Its output differs from the committed sizes in the geometry of nine rppd resistors and is not adopted. Its 52.7 um reference resistor first made the layout generator draw wires off the 5 nm grid, because a wire width of an odd number of grid units was drawn about a centre line on the grid, and every width is now a whole number of 10 nm. Its sizes then drew and passed DRC and LVS, but the sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees, against a least 23.11 dB of the hand sizes in 26 samples of the stopped run of commit 9d055b5. One of its findings is taken. Each 4 um load resistor carried 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, so the loads are 4.5 um wide, as the first sizing gives, and 1.83 um long for the same 121 Ohm, 1.16 mA/um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
 
 Reference and DAC
 ~~~~~~~~~~~~~~~~~
 
-The reference resistor of 13.7 kOhm sees 3.3 V less the diode's gate voltage of about 0.57 V, so it carries 199 uA. The diode is four unit widths wide, so the unit current is 49.9 uA and code 127 gives 6.33 mA. Because the loads and the reference are both rppd, the tail current falls as the loads rise, and the output swing holds over the res corners.
+The reference resistor of 13.5 kOhm sees 3.3 V less the diode's gate voltage of about 0.57 V, so it carries 202 uA. The diode is four unit widths wide, so the unit current is 50.5 uA and code 127 gives 6.42 mA. Because the loads and the reference are both rppd, the tail current falls as the loads rise, and the output swing holds over the res corners.
 
 Stack at 3.3 V
 ~~~~~~~~~~~~~~
@@ -154,35 +154,35 @@ The stack is worked at the 45 degree state with both DACs at code 90, where the 
      - hand calculation
      - reason
    * - OUTP, OUTN
-     - 2.68 V
-     - half of each tail, 2 x 2.24 mA, in 138 Ohm
+     - 2.75 V
+     - half of each tail, 2 x 2.27 mA, in 121 Ohm
    * - quad base, conducting side
      - 2.50 V
      - VDD less one follower VBE of 0.8 V
    * - quad base, other side
-     - 2.10 V
-     - 100 uA in 3.99 kOhm below it
+     - 2.07 V
+     - 101 uA in 4.25 kOhm below it
    * - input pair collectors
      - 1.62 V
      - one quad VBE of 0.88 V below the base
    * - VB
-     - 1.62 V
-     - divider of 5.11, 2.22 and 2.73 kOhm
+     - 1.61 V
+     - divider of 5.50, 2.29 and 2.91 kOhm
    * - tails
-     - 0.74 V
+     - 0.73 V
      - one input VBE of 0.88 V below VB
    * - VLOGIC
      - 0.90 V
      - bottom of the divider
 
-The quads then have about 1.06 V from collector to emitter and the input pairs about 0.88 V, under the 1.6 V rating. The DAC switch and source share the 0.74 V below the tail. tests/test_hand.py runs benches/stack.sp at tt and holds each node to the hand value.
+The quads then have about 1.1 V from collector to emitter and the input pairs about 0.9 V, under the 1.6 V rating. The DAC switch and source share the 0.73 V below the tail. tests/test_hand.py runs benches/stack.sp at tt and holds each node to the hand value.
 
 Gain
 ~~~~
 
-At code 127 each input device carries 3.17 mA, so gm = 122 mS and gm·re = 0.87. The base resistance adds rb/(β+1) = 0.11 Ohm. The transconductance is then Gm = gm / (1 + gm(re + rb/(β+1))) = 65 mS, and into 138 Ohm beside the 50 Ohm load (36.7 Ohm) the low-frequency gain of state 0 is 2.38, or +7.5 dB. The output pole and the input pair's fall of current gain at 60 GHz take about 3 dB off this.
+At code 127 each input device carries 3.21 mA, so gm = 124 mS and gm·re = 0.88. The base resistance adds rb/(β+1) = 0.11 Ohm. The transconductance is then Gm = gm / (1 + gm(re + rb/(β+1))) = 65 mS, and into 121 Ohm beside the 50 Ohm load (35.4 Ohm) the low-frequency gain of state 0 is 2.31, or +7.3 dB. The output pole and the input pair's fall of current gain at 60 GHz take about 3 dB off this.
 
-The degeneration also makes the gain grow more slowly than the current. Code 90 gives 0.82 of the transconductance of code 127, not 0.71, so the 45 degree states of a table rounded from a·cos θ and a·sin θ come out about 1.3 dB above the 0 degree states. The refined table (section State table) removes this deterministic error.
+The degeneration also makes the gain grow more slowly than the current. Code 90 gives 0.83 of the transconductance of code 127, not 0.71, so the 45 degree states of a table rounded from a·cos θ and a·sin θ come out about 1.3 dB above the 0 degree states. The refined table (section State table) removes this deterministic error.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -194,20 +194,20 @@ Supply current
      - typical
      - rppd at its bcs sheet resistance
    * - two tails at code 90
-     - 8.97 mA
-     - 9.96 mA
+     - 9.09 mA
+     - 10.10 mA
    * - reference
      - 0.20 mA
      - 0.22 mA
    * - bias divider
-     - 0.33 mA
-     - 0.36 mA
+     - 0.31 mA
+     - 0.34 mA
    * - sign driver tails and followers
-     - 0.39 mA
-     - 0.43 mA
+     - 0.41 mA
+     - 0.45 mA
    * - total
-     - 9.9 mA
-     - 11.0 mA
+     - 10.0 mA
+     - 11.1 mA
 
 Both stay well under the 15 mA of the specification.
 

@@ -62,6 +62,25 @@ def size(arguments):
     print(arguments.out)
 
 
+def optimise(arguments):
+    from . import optimise as module
+    plan = module.read_plan(arguments.bounds)
+    folder = module.Path(arguments.folder)
+    if arguments.action == "run":
+        done = module.run_study(arguments.study, arguments.trials, plan, arguments.sampler, arguments.worker,
+                                arguments.storage, folder, arguments.workers)
+        print(f"{arguments.study}: {done} trials run by worker {arguments.worker}")
+    elif arguments.action == "report":
+        studies = {name: module.outcomes(name, arguments.storage, folder) for name in arguments.studies}
+        print(module.report_text(studies))
+        if arguments.plot != "none":
+            module.plot(studies, arguments.plot, "ilisize optimise report " + " ".join(arguments.studies))
+            print(arguments.plot)
+    else:
+        number, _ = module.write_best(arguments.study, plan, arguments.storage, folder)
+        print(f"{SIZES}: trial {number} of study {arguments.study}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ilisize", description="Sizes, lays out and signs off the SG13G2 vector modulator.")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -91,6 +110,19 @@ def main(argv=None):
     step.add_argument("--limits", default="signoff/vector_modulator.limits.toml")
     step.add_argument("--out", default=SIZES)
     step.set_defaults(run=size)
+    step = steps.add_parser("optimise", help="run, report or adopt a least-area study")
+    step.add_argument("action", choices=("run", "report", "write"))
+    step.add_argument("--study", default=f"{CELL}_tpe", help="name of the study")
+    step.add_argument("--studies", nargs="+", default=[f"{CELL}_tpe", f"{CELL}_random"], help="studies to report")
+    step.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    step.add_argument("--trials", type=int, default=200, help="trials of the study across all its workers")
+    step.add_argument("--worker", type=int, default=0, help="index of this worker, which seeds its sampler")
+    step.add_argument("--workers", type=int, help="trials at once (default the cores this process may use)")
+    step.add_argument("--storage", help="an optuna storage URL (default a journal file in the folder)")
+    step.add_argument("--folder", default="build/optimise")
+    step.add_argument("--bounds", default=f"sizes/{CELL}_bounds.toml")
+    step.add_argument("--plot", default="doc/optimise_convergence.png", help="path of the PNG, or none")
+    step.set_defaults(run=optimise)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -74,3 +74,23 @@ def check(table, where="sizes"):
     if segment & (segment - 1) or segment >= 2 ** table["dac"]["bits"]:
         raise IlisizeError(f"{where}: dac.segment_units = {segment} is not a power of 2 under the full-scale code")
     return table
+
+
+def text(table, header):
+    """The sizes as TOML under the comment lines of header, in the form that load reads back."""
+    def number(value):
+        if isinstance(value, int):
+            return str(value)
+        written = f"{value:.6g}"
+        return written if "." in written else f"{written}.0"
+
+    lines = [*header, ""]
+    for section, values in table.items():
+        nested = {key: value for key, value in values.items() if isinstance(value, dict)}
+        lines.append(f"[{section}]")
+        lines += [f"{key} = {number(value)}" for key, value in values.items() if key not in nested]
+        for key, nested_table in nested.items():
+            lines += ["", f"[{section}.{key}]"]
+            lines += [f"{name} = {number(value)}" for name, value in nested_table.items()]
+        lines.append("")
+    return "\n".join(lines)

@@ -233,34 +233,47 @@ def figures(gains):
     return [(post.phase_rms_deg(code), post.gain_rms_db(code), post.mean_gain_db(code)) for code in post.by_code(list(gains))]
 
 
-def sweep(netlist, corner):
-    job = runner.Job("table_sweep", SWEEP_DECK, netlist, corner)
-    return runner.run(job, root=RUNS).folder / SWEEP_DATA
+def sweep_job(netlist, corner, name="table_sweep"):
+    return runner.Job(name, SWEEP_DECK, netlist, corner)
 
 
-def check_bench(folder, rows):
-    """A copy of the range bench that runs the given table at every amplitude code; returns its deck."""
+def sweep(netlist, corner, runs=RUNS):
+    return runner.run(sweep_job(netlist, corner), root=runs).folder / SWEEP_DATA
+
+
+def bench_copies(folder, rows, decks, raised=None):
+    """Copies of decks in folder/benches with the bench includes, and rows as the state table they read.
+
+    raised, when given, sets the stop limits of the range bench, so that it runs every amplitude code."""
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "benches").mkdir(parents=True)
     (folder / "cells").mkdir()
-    text = CHECK_DECK.read_text()
-    for name, value in RAISED_LIMITS.items():
-        pattern = re.compile(rf"^\.param {name} = .*$", re.M)
-        if len(pattern.findall(text)) != 1:
-            raise IlisizeError(f"{CHECK_DECK} has no single line .param {name}, so the check can't raise its stop limit")
-        text = pattern.sub(f".param {name} = {value}", text)
-    (folder / "benches" / CHECK_DECK.name).write_text(text)
+    for deck in decks:
+        text = deck.read_text()
+        for name, value in (raised or {}).items():
+            pattern = re.compile(rf"^\.param {name} = .*$", re.M)
+            if len(pattern.findall(text)) != 1:
+                raise IlisizeError(f"{deck} has no single line .param {name}, so the check can't raise its stop limit")
+            text = pattern.sub(f".param {name} = {value}", text)
+        (folder / "benches" / deck.name).write_text(text)
     for include in BENCHES.glob("*.inc"):
         shutil.copy(include, folder / "benches" / include.name)
     (folder / "cells" / f"{CELL}_states.inc").write_text(control_text(rows))
-    return folder / "benches" / CHECK_DECK.name
+    return folder / "benches"
 
 
-def measure(rows, netlist, corner):
-    """The gains of all 256 states of rows, from the range bench on netlist, rounded to DECIMALS."""
-    deck = check_bench(WORK / CHECK, rows)
-    result = runner.run(runner.Job(CHECK, deck, netlist, corner), root=RUNS)
+def check_bench(folder, rows):
+    """A copy of the range bench that runs the given table at every amplitude code; returns its deck."""
+    return bench_copies(folder, rows, [CHECK_DECK], RAISED_LIMITS) / CHECK_DECK.name
+
+
+def check_job(rows, netlist, corner, work=WORK, name=CHECK):
+    return runner.Job(name, check_bench(work / CHECK, rows), netlist, corner)
+
+
+def measured_gains(result, rows):
+    """The gains of the check run of rows, rounded to DECIMALS."""
     post = post_script()
     try:
         gains = post.read_range(result.folder / "range.dat")
@@ -271,8 +284,8 @@ def measure(rows, netlist, corner):
     return [complex(round(gain.real, DECIMALS), round(gain.imag, DECIMALS)) for gain in gains]
 
 
-def report_text(gain, moved, changed, first, corrected):
-    lines = [f"check of the state table at tt on {WORK / f'{CELL}_wired.spice'}, written by ilisize table",
+def report_text(gain, moved, changed, first, corrected, netlist):
+    lines = [f"check of the state table at tt on {netlist}, written by ilisize table",
              f"reference gain {abs(gain):.4f}, {20 * math.log10(abs(gain)):.3f} dB, at {math.degrees(np.angle(gain)):.2f} deg",
              f"largest move of a signed code from the rounded table {moved}",
              f"states changed by the correction {changed}",
@@ -293,12 +306,26 @@ def largest_move(rows, start):
                for row, old in zip(rows, start))
 
 
+def measure(rows, netlist, corner, work=WORK, runs=RUNS):
+    """The gains of all 256 states of rows, from the range bench on netlist, rounded to DECIMALS."""
+    return measured_gains(runner.run(check_job(rows, netlist, corner, work), root=runs), rows)
+
+
+def first_rows(curves):
+    """The reference gain and the rows searched from the curves alone, before the check."""
+    gain = reference(curves)
+    return gain, search(curves, gain)
+
+
 def refine(curves, measure_rows):
     """The refined rows and the record of their check. measure_rows gives the measured gains of a table's 256 states."""
-    gain = reference(curves)
-    rows = search(curves, gain)
+    gain, rows = first_rows(curves)
+    return corrected_rows(curves, gain, rows, measure_rows(rows))
+
+
+def corrected_rows(curves, gain, rows, measured):
+    """The rows after one correction pass with the gains that the check measured, and the record of the check."""
     predicted = predictions(curves, rows)
-    measured = measure_rows(rows)
     # one correction pass: each state keeps the interaction of the VGAs that the check measured, and is searched again
     offsets = [checked - expected for checked, expected in zip(measured, predicted)]
     corrected = search(curves, gain, offsets)
@@ -307,20 +334,21 @@ def refine(curves, measure_rows):
     return corrected, gain, changed, (figures(predicted), figures(measured)), figures(expected)
 
 
-def write(sizes_path, folder):
+def write(sizes_path, folder, work=WORK):
     bits = sizes_module.load(sizes_path)["dac"]["bits"]
-    folder = Path(folder)
+    folder, work = Path(folder), Path(work)
     outputs = [folder / f"{CELL}_states.csv", folder / f"{CELL}_states.inc"]
     # a failed build leaves no table behind, so that a stale one is never compared
     for path in outputs:
         path.unlink(missing_ok=True)
     corner = kit.corners()["tt"]
-    netlist = WORK / f"{CELL}_wired.spice"
+    netlist = work / f"{CELL}_wired.spice"
     wiring.write(sizes_path, netlist)
-    curves = read_sweep(sweep(netlist, corner), 2**bits)
-    rows, gain, changed, first, corrected = refine(curves, lambda candidate: measure(candidate, netlist, corner))
-    report = report_text(gain, largest_move(rows, rounded(bits)), changed, first, corrected)
-    (WORK / f"{CELL}_states_check.txt").write_text(report)
+    runs = work / "runs"
+    curves = read_sweep(sweep(netlist, corner, runs), 2**bits)
+    rows, gain, changed, first, corrected = refine(curves, lambda candidate: measure(candidate, netlist, corner, work, runs))
+    report = report_text(gain, largest_move(rows, rounded(bits)), changed, first, corrected, netlist)
+    (work / f"{CELL}_states_check.txt").write_text(report)
     folder.mkdir(parents=True, exist_ok=True)
     outputs[0].write_text(csv_text(rows))
     outputs[1].write_text(control_text(rows))

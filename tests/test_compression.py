@@ -192,8 +192,8 @@ def stand_in_deck(points, folder):
 @pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
 def test_stand_in_compresses_as_its_cubic(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice gives the I path 40 mS / 127 a code * (1 - 10 v^2) v, and state 0 of
-    # the table is the I code +125 and the Q code -2. The fundamental is 125 (1 - 7.5 A^2) - j2 codes, which falls
-    # 1 dB below its gain at -40 dBm at A^2 = 0.014522, 72.6 uW, -11.390 dBm.
+    # the table is the I code +124 and the Q code -1. The fundamental is 124 (1 - 7.5 A^2) - j1 codes, which falls
+    # 1 dB below its gain at -40 dBm at A^2 = 0.014519, 72.6 uW, -11.391 dBm.
     # The bench steps in 1 dB and interpolates between -12 dBm (0.862 dB) and -11 dBm (1.100 dB), which reads -11.42 dBm.
     def compression_db(power_dbm):
         return stand_in_compression_db(10, power_dbm)
@@ -201,10 +201,10 @@ def test_stand_in_compresses_as_its_cubic(tmp_path, points):
     interpolated = -12 + (1 - compression_db(-12)) / (compression_db(-11) - compression_db(-12))
     assert interpolated == pytest.approx(-11.42, abs=0.005)
     # 2 * 40 mS * 25 ohm against 20 fF at 60 GHz gives 1.9314 - j0.3641 at 127 codes, as in the states bench test,
-    # and |125 - j2| codes of it is 5.731 dB
+    # and |124 - j1| codes of it is 5.660 dB
     side = 1 / (1 / 50 + 1 / 50 + 2j * math.pi * 60e9 * 20e-15)
     small_signal_db = 20 * math.log10(abs(2 * side * 40e-3 / 127 * stand_in_fundamental(10, -40)))
-    assert small_signal_db == pytest.approx(5.731, abs=1e-3)
+    assert small_signal_db == pytest.approx(5.660, abs=1e-3)
     job = runner.Job(f"compression_stand_in_{points}", stand_in_deck(points, tmp_path),
                      Path("tests/cases/vector_modulator_transient.spice"), kit.corners()["tt"],
                      figures=("ip1db_dbm", "small_signal_gain_db"), post="python3 benches/compression_post.py")
@@ -212,7 +212,7 @@ def test_stand_in_compresses_as_its_cubic(tmp_path, points):
     bounds = STAND_IN_BOUNDS[points]
     assert result.figures["small_signal_gain_db"] == pytest.approx(small_signal_db, abs=bounds["gain_db"])
     assert result.figures["ip1db_dbm"] == pytest.approx(interpolated, abs=bounds["ip1db_db"])
-    assert result.figures["ip1db_dbm"] == pytest.approx(-11.390, abs=0.1)
+    assert result.figures["ip1db_dbm"] == pytest.approx(-11.391, abs=0.1)
     # -11 dBm is the first level compressed by more than 1.02 dB, so the sweep ends there
     assert len(post.read(result.folder / "compression.dat")) == 6
 

@@ -81,18 +81,18 @@ def test_states_bench_runs_the_16_phase_states_as_the_hand_calculation(states_re
 
 def test_states_figures_match_the_hand_calculation(states_result):
     # The hand gains of the 16 states of code 0, with the Q input turned by -atan(2 pi 60 GHz 0.4 ps) = -8.58 deg,
-    # give an RMS phase error of 5.429 deg and levels from 2.673 dB (112.5 deg, 1.337 dB RMS about their mean). The
+    # give an RMS phase error of 5.308 deg and levels from 2.673 dB (112.5 deg, 1.329 dB RMS about their mean). The
     # stand-in's gain grows as its code, and the table gives the codes of a VGA whose gain grows more slowly.
     # The largest supply is 10 mA + (127 + 32) / 127 mA + 0.1 mA in the sign load at 157.5 deg, 11.352 mA.
-    assert states_result.figures["phase_rms_deg"] == pytest.approx(5.429, abs=1e-3)
-    assert states_result.figures["gain_rms_db"] == pytest.approx(1.337, abs=1e-3)
+    assert states_result.figures["phase_rms_deg"] == pytest.approx(5.308, abs=1e-3)
+    assert states_result.figures["gain_rms_db"] == pytest.approx(1.329, abs=1e-3)
     assert states_result.figures["peak_gain_db"] == pytest.approx(2.673, abs=1e-3)
     assert states_result.figures["supply_ma"] == pytest.approx(11.352, abs=1e-3)
 
 
 def test_range_bench_stops_after_the_first_code_that_misses(range_result, states):
     gains = post.read_range(range_result.folder / "range.dat")
-    # the stand-in misses gain_rms at code 0 already, 1.337 dB, so the bench stops after it
+    # the stand-in misses gain_rms at code 0 already, 1.329 dB, so the bench stops after it
     assert len(gains) == 16
     for state, (gain, controls) in enumerate(zip(gains, states)):
         assert gain == pytest.approx(expected_gain(*controls), rel=1e-4), f"state {state}"

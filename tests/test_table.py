@@ -257,10 +257,10 @@ def test_build_with_a_bad_sweep_fails_and_writes_no_table(tmp_path, monkeypatch,
     if text is not None:
         path.write_text(text)
     monkeypatch.setattr(table.wiring, "write", lambda sizes_path, out_path: {})
-    monkeypatch.setattr(table, "sweep", lambda netlist, corner: path)
+    monkeypatch.setattr(table, "sweep", lambda netlist, corner, runs: path)
     monkeypatch.setattr(table, "measure", lambda *arguments: pytest.fail("the check ran on a bad sweep"))
     with pytest.raises(IlisizeError, match=cause):
-        table.write(SIZES, out)
+        table.write(SIZES, out, tmp_path / "work")
     assert list(out.iterdir()) == []
 
 

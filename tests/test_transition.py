@@ -303,31 +303,28 @@ def test_grid_without_whole_periods_fails():
 # Bounds of the stand-in's figures against the hand calculation at each number of points a carrier period. The Gear
 # integration lags the carrier by about 0.13 deg and 0.01 dB at 32 points and 0.23 deg and 0.013 dB at 24, the
 # committed setting (design document, section Transient benches).
-# The 0 to 8 step crosses 1 dB falling by about 0.01 dB/ps, so a carrier read 0.013 dB low crosses it more than a ps
-# later.
-STAND_IN_BOUNDS = {32: {"step_ns": 0.003, "settle_ns": 0.01, "deg": 0.2, "db": 0.01},
-                   24: {"step_ns": 0.005, "settle_ns": 0.02, "deg": 0.3, "db": 0.02}}
+STAND_IN_BOUNDS = {32: {"settle_ns": 0.01, "deg": 0.2, "db": 0.01}, 24: {"settle_ns": 0.02, "deg": 0.3, "db": 0.02}}
 
 
 @pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
 def test_stand_in_settles_as_its_control_filters(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice filters the signs with 100 ps and the codes with 200 ps, and its
     # output is 2 * 40 mS * (25 ohm beside 20 fF) / 127 = (1.9314 - j0.3641) / 127 times the I input a code, as in the
-    # compression test. The table gives state 0 the I code +125 and the Q code -2, state 8 -127 and +3, and state 4
-    # +2 and +125, so the AC point gives state 8 -1.9228 + j0.4097 and state 4 0.3887 + j1.8952.
-    # 0 to 8 turns both signs with u = exp(-t / 100 ps) and adds codes with v = exp(-t / 200 ps), two to I and one to
-    # Q, so over its final value the output is (0.997 (2u - 1)(127 - 2v) + j(1 - 2u)(3 - v)) / (-127 + j3). The 20 mV
-    # drive compresses the I path by 1 - 7.5 * 0.02^2 = 0.997, 0.026 dB under the AC gain. Worked on a 1 fs grid, it
-    # is within 1 dB from 0.2968 ns, and its phase leaves 6 deg only before 0.07 ns.
+    # compression test. The table gives state 0 the I code +124 and the Q code -1, state 8 -125 and +2, and state 4
+    # +1 and +124, so the AC point gives state 8 -1.8953 + j0.3888 and state 4 0.3707 + j1.8829.
+    # 0 to 8 turns both signs with u = exp(-t / 100 ps) and adds one code to each VGA with v = exp(-t / 200 ps), so
+    # over its final value the output is (0.997 (2u - 1)(125 - v) + j(1 - 2u)(2 - v)) / (-125 + j2). The 20 mV drive
+    # compresses the I path by 1 - 7.5 * 0.02^2 = 0.997, 0.026 dB under the AC gain. Worked on a 1 fs grid, it is
+    # within 1 dB from 0.2953 ns, and its phase leaves 6 deg only before 0.07 ns.
     # 0 to 4 hands the code from I to Q, so over its final value the output is
-    # (0.997 (2 + 123u) + j(1 - 2u^2)(125 - 123u)) / (2 + j125) with u = exp(-t / 200 ps), the Q sign turning with u^2.
-    # Worked on a 1 fs grid, it is within 1 dB from 0.4613 ns and within 6 deg from 0.4729 ns.
+    # (0.997 (1 + 123u) + j(1 - 2u^2)(124 - 123u)) / (1 + j124) with u = exp(-t / 200 ps), the Q sign turning with u^2.
+    # Worked on a 1 fs grid, it is within 1 dB from 0.4639 ns and within 6 deg from 0.4731 ns.
     # The last window outside ends about half a period, 0.0083 ns, after the time at which its middle settles.
     # Near 6 deg the phase of this step moves by only 33 deg/ns. The reading of a one-period window ripples by about
     # 0.3 deg about the smooth envelope, since the envelope changes within the window, and the Gear integration lags
     # as in STAND_IN_BOUNDS, and the bounds of its settle time follow.
     # The run's last window is centred 0.982 ns after the step, where the 0 to 4 step is still u = 0.0074 from its end,
-    # at -0.42 deg and -0.063 dB.
+    # at -0.42 deg and -0.064 dB.
     deck = Path("benches/transition.sp")
     if points != 24:
         deck = bench_at_points(deck, points, tmp_path)
@@ -336,12 +333,12 @@ def test_stand_in_settles_as_its_control_filters(tmp_path, points):
                      kit.corners()["tt"], figures=("settle_ns", "settle_0_to_8_ns", "settle_0_to_4_ns"),
                      post="python3 benches/transition_post.py")
     result = runner.run(job)
-    assert post.read_gain(result.folder / "transition_0_8_gain.dat") == pytest.approx(-1.9228 + 0.4097j, abs=2e-4)
-    assert post.read_gain(result.folder / "transition_0_4_gain.dat") == pytest.approx(0.3887 + 1.8952j, abs=2e-4)
-    assert result.figures["settle_0_to_8_ns"] == pytest.approx(0.2968 + 0.0083, abs=bounds["step_ns"])
-    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4729 + 0.0083, abs=bounds["settle_ns"])
+    assert post.read_gain(result.folder / "transition_0_8_gain.dat") == pytest.approx(-1.8953 + 0.3888j, abs=2e-4)
+    assert post.read_gain(result.folder / "transition_0_4_gain.dat") == pytest.approx(0.3707 + 1.8829j, abs=2e-4)
+    assert result.figures["settle_0_to_8_ns"] == pytest.approx(0.2953 + 0.0083, abs=0.003)
+    assert result.figures["settle_0_to_4_ns"] == pytest.approx(0.4731 + 0.0083, abs=bounds["settle_ns"])
     assert result.figures["settle_ns"] == result.figures["settle_0_to_4_ns"]
     assert result.figures["end_0_to_8_deg"] == pytest.approx(0, abs=bounds["deg"])
     assert result.figures["end_0_to_8_db"] == pytest.approx(20 * math.log10(0.997), abs=bounds["db"])
     assert result.figures["end_0_to_4_deg"] == pytest.approx(-0.42, abs=bounds["deg"])
-    assert result.figures["end_0_to_4_db"] == pytest.approx(-0.063, abs=bounds["db"])
+    assert result.figures["end_0_to_4_db"] == pytest.approx(-0.064, abs=bounds["db"])

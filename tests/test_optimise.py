@@ -1,0 +1,219 @@
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ilisize import kit, optimise, sizes
+from ilisize.errors import IlisizeError
+
+ROOT = Path(__file__).resolve().parents[1]
+BOUNDS = ROOT / "sizes" / "vector_modulator_bounds.toml"
+
+
+def variables():
+    return optimise.read_variables(tomllib.loads(BOUNDS.read_text()), "test")
+
+
+def plan(samples=(), corners=None):
+    rows = optimise.read_rows({name: 0 for name in MEASURED}, "test", ROOT / kit.LIMITS)
+    return optimise.Plan(variables(), rows, 7, tuple(samples), corners or kit.corners(ROOT / kit.LIMITS))
+
+
+MEASURED = ("phase_rms", "gain_rms", "peak_gain", "control_range", "supply_current", "core_area")
+
+
+# constraints
+
+@pytest.mark.parametrize("bound, limit, margin, value, holds", [
+    ("max", 6.0, 0.5, 5.4999, True), ("max", 6.0, 0.5, 5.5001, False),
+    ("min", 20.0, 2.0, 22.0001, True), ("min", 20.0, 2.0, 21.9999, False),
+])
+def test_a_figure_just_past_its_limit_and_margin_is_infeasible(bound, limit, margin, value, holds):
+    row = optimise.Row("row", "states.figure", bound, limit, margin)
+    assert (row.violation(value) <= 0) == holds
+
+
+def test_the_worst_run_sets_each_constraint_in_either_order():
+    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0),
+            optimise.Row("control_range", "range.control_range_db", "min", 20, 0))
+    for phases, ranges in (([1.0, 7.0], [25.0, 19.0]), ([7.0, 1.0], [19.0, 25.0])):
+        found = {"phase_rms_deg": phases, "control_range_db": ranges}
+        assert optimise.worst(rows, found) == pytest.approx([1.0, 1.0])
+
+
+def test_a_figure_that_no_run_measured_fails():
+    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0),)
+    with pytest.raises(IlisizeError, match="no run measured states.phase_rms_deg"):
+        optimise.worst(rows, {})
+
+
+# the best trial
+
+def outcome(area, constraints, reason=""):
+    return optimise.Outcome(area, constraints, {}, reason)
+
+
+def test_best_is_the_least_feasible_area_in_either_order():
+    first, second = (3, outcome(12000.0, [-1.0])), (8, outcome(11000.0, [-0.1]))
+    assert optimise.best([first, second])[0] == 8
+    assert optimise.best([second, first])[0] == 8
+
+
+def test_an_infeasible_trial_of_less_area_is_never_best():
+    trials = [(1, outcome(9000.0, [0.01])), (2, outcome(15000.0, [-1.0])), (3, outcome(8000.0, [-1.0], "ngspice failed"))]
+    assert optimise.best(trials)[0] == 2
+    assert optimise.best(trials[:1]) is None
+
+
+def test_convergence_and_first_feasible():
+    trials = [(0, outcome(9000.0, [1.0])), (1, outcome(15000.0, [-1.0])), (2, outcome(14000.0, [-1.0])),
+              (3, outcome(12000.0, [0.5]))]
+    assert optimise.convergence(trials) == [None, 15000.0, 14000.0, 14000.0]
+    assert optimise.first_feasible(trials) == 2
+    assert optimise.first_feasible(trials[:1]) is None
+
+
+# a trial whose run fails
+
+def test_a_trial_whose_ngspice_run_fails_is_infeasible_with_its_reason(tmp_path, monkeypatch):
+    def failing(job, root=None):
+        raise IlisizeError(f"job {job.name} failed: Error: planted in this test")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(optimise.runner, "run", failing)
+    found = optimise.Trial("failing", {}, plan(), tmp_path / "trial", sizes.load(ROOT / "sizes/vector_modulator.toml")).evaluate()
+    assert not found.feasible
+    assert "planted in this test" in found.reason
+    assert found.area > 1000
+    assert all(value > 0 for value in found.constraints)
+
+
+# the bounds file
+
+def bounds_text(change):
+    return change(BOUNDS.read_text())
+
+
+@pytest.mark.parametrize("change, cause", [
+    (lambda text: text.replace('"quad.nx" = {low = 1, high = 4}\n', ""), None),
+    (lambda text: text.replace('"load.length" = {low = 1.2, high = 3.0, step = 0.02}',
+                               '"load.length" = {low = 3.0, high = 1.2, step = 0.02}'), "not from a positive low up to a greater high"),
+    (lambda text: text.replace('"load.length" = {low = 1.2, high = 3.0, step = 0.02}', '"load.length" = {low = 1.2}'),
+     "needs a low and a high bound"),
+    (lambda text: text.replace('"load.length" = {low = 1.2, high = 3.0, step = 0.02}', '"load.length" = {low = 1.2, high = x}'),
+     "not valid TOML"),
+    (lambda text: text.replace('"input_pair.nx" = {low = 2, high = 6}', '"input_pair.nx" = {low = 2.5, high = 6}'),
+     "is a whole number"),
+    (lambda text: text.replace('"load.length" = {low = 1.2, high = 3.0, step = 0.02}',
+                               '"load.length" = {low = 1.2, high = 3.0, step = 0.07}'), "does not divide its range"),
+    (lambda text: text.replace('"quad.nx"', '"quad.emitters"'), "is not a size of"),
+])
+def test_a_bad_bounds_file_fails_with_its_cause(tmp_path, change, cause):
+    path = tmp_path / "bounds.toml"
+    path.write_text(bounds_text(change))
+    if cause is None:
+        # a variable left out is held at its committed size, which is not an error
+        assert "quad.nx" not in [variable.name for variable in optimise.read_variables(tomllib.loads(path.read_text()), path)]
+        return
+    with pytest.raises(IlisizeError, match=cause):
+        optimise.read_plan(path)
+
+
+def test_a_missing_bounds_file_fails(tmp_path):
+    with pytest.raises(IlisizeError, match="can't be read"):
+        optimise.read_plan(tmp_path / "none.toml")
+
+
+def test_a_margin_is_needed_for_every_measured_row(tmp_path):
+    with pytest.raises(IlisizeError, match="gives row gain_rms no margin"):
+        optimise.read_rows({"phase_rms": 0.5}, "test", ROOT / kit.LIMITS)
+    with pytest.raises(IlisizeError, match="names settle, which the study does not measure"):
+        optimise.read_rows({name: 0 for name in MEASURED} | {"settle": 1}, "test", ROOT / kit.LIMITS)
+
+
+def test_trial_sizes_keep_every_other_size():
+    base = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    found = optimise.sizes_of({"dac.unit_width": 1.5, "quad.nx": 3}, base)
+    assert found["dac"]["unit_width"] == {"i": 1.5, "q": 1.5}
+    assert found["quad"]["nx"] == 3
+    assert found["load"] == base["load"]
+    with pytest.raises(IlisizeError, match="outside the 1 to 10 emitters"):
+        optimise.sizes_of({"quad.nx": 11}, base)
+
+
+# two workers on one journal file
+
+WORKER = """
+import json, sys, tomllib
+sys.path.insert(0, {root!r})
+from ilisize import optimise
+from pathlib import Path
+
+def evaluate(self):
+    area = 10000 + 1000 * self.params["quad.nx"] + 100 * self.params["load.length"]
+    return optimise.Outcome(area, [-1.0] * len(self.plan.rows), {{}})
+
+optimise.Trial.evaluate = evaluate
+rows = optimise.read_rows({{name: 0 for name in {measured!r}}}, "test", {limits!r})
+variables = tuple(variable for variable in optimise.read_variables(tomllib.loads(Path({bounds!r}).read_text()), "test")
+                  if variable.name in ("quad.nx", "load.length"))
+plan = optimise.Plan(variables, rows, 7, (), {{}})
+done = optimise.run_study("two_workers", {total}, plan, "tpe", int(sys.argv[1]), None, Path(sys.argv[2]), workers=2,
+                          progress=False)
+print(json.dumps(done))
+"""
+
+
+def test_two_workers_hold_the_total_and_never_repeat_a_trial(tmp_path):
+    import optuna
+    total = 12
+    script = tmp_path / "worker.py"
+    script.write_text(WORKER.format(root=str(ROOT), measured=MEASURED, limits=str(ROOT / kit.LIMITS), bounds=str(BOUNDS),
+                                    total=total))
+    folder = tmp_path / "study"
+    workers = [subprocess.Popen([sys.executable, str(script), str(index), str(folder)], cwd=ROOT, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True, env=os.environ | {"PYTHONPATH": str(ROOT)})
+               for index in range(2)]
+    counts = []
+    for worker in workers:
+        out, err = worker.communicate(timeout=600)
+        assert worker.returncode == 0, err
+        counts.append(json.loads(out.strip().splitlines()[-1]))
+    assert sum(counts) == total
+    study = optuna.load_study(study_name="two_workers", storage=optimise.storage(None, folder))
+    ran = [trial for trial in study.trials if trial.state != optuna.trial.TrialState.PRUNED]
+    assert len(ran) == total
+    assert len({trial.number for trial in ran}) == total
+    assert len({tuple(sorted(trial.params.items())) for trial in ran}) == total
+
+
+# a short study of real trials
+
+def test_short_study_runs_real_trials(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corners = kit.corners(ROOT / kit.LIMITS)
+    short = plan(corners={"tt": corners["tt"]})
+    done = optimise.run_study("short", 2, short, "tpe", 0, None, tmp_path, workers=2, progress=False)
+    assert done == 2
+    found = optimise.outcomes("short", None, tmp_path)
+    assert len(found) == 2
+    for _, result in found:
+        # A trial whose sizes the generator can't route is infeasible with its reason and keeps its floorplan area, and
+        # one that it can't even plan has no area at all. Neither reads as a small area.
+        if result.reason:
+            assert not result.feasible
+            assert result.area is None or result.area > 1000
+        else:
+            assert result.area > 1000
+            assert set(result.figures) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma", "control_range_db"}
+
+
+def test_an_rdb_storage_keeps_heartbeats(tmp_path):
+    store = optimise.storage(f"sqlite:///{tmp_path / 'study.db'}")
+    assert store.get_heartbeat_interval() == 60
+    journal = optimise.storage(None, tmp_path / "journal")
+    assert not hasattr(journal, "record_heartbeat")
