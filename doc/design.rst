@@ -538,6 +538,17 @@ The project's own simulations (the hand calculation's stack, the bench tests and
 
 A seed is written into the deck as given. A probe deck with ``.option seed`` showed that ngspice 45 skips seed 0, negative seeds and seeds from 2147483648 to 4294967295 with only a warning and runs them at seed 1, and wraps larger seeds onto smaller ones. The runner therefore refuses any seed that is not a whole number from 1 to 2147483647.
 
+Optimiser
+---------
+
+``ilisize optimise run`` searches the sizes of least floorplan area under the rows of the specification that the states and range benches measure, phase_rms, gain_rms, peak_gain, control_range and supply_current, and core_area. Its variables and their bounds stand in sizes/vector_modulator_bounds.toml, with the study's seed, the mismatch seeds of every trial and a margin for each row. Every other size stays as committed. One variable, dac.unit_width, sets the unit of both DACs.
+
+A trial writes its sizes into its own folder under build/optimise, takes its area from the layout generator's floorplan, and draws the layout once for the wiring estimate of the table step. It then builds its own state table at tt with the code of ``ilisize table``, the VGA sweep, the search, the check on all 256 states and the one correction, and runs the states and range benches with that table on the wired schematic at the five corners and at each mismatch seed at tt. Each row is held to its limit less its margin at the worst of all those runs. A trial that the generator can't route, or whose simulation fails, keeps its floorplan area with every constraint at 1000 and its reason. Sizes that the generator can't plan at all have no area, and the trial fails with its reason.
+
+The study runs in optuna. Each worker process runs as many trials at once as it has cores, each trial one ngspice job at a time on the project's runner, and only one trial at a time draws geometry, because new PCells go into one cache. A progress bar counts the trials. The study lives in a journal file under build/optimise unless ``--storage`` names another optuna storage, and an RDB storage keeps a heartbeat of every running trial, so that a trial of a worker that died is marked failed. Each worker seeds its sampler with the study's seed plus its index. A trial is proposed and counted under a file lock beside the journal, so the workers on one machine stop at the set count of trials between them, and a proposal that repeats the sizes of a trial already held is dropped before it runs. Workers on several machines share no such lock, and their study can overrun by one trial a worker, and is not reproducible from its seed. ``ilisize optimise report`` gives the trials to the first feasible design and the least feasible area after 25, 50, 100 and 200 trials and plots the convergence, and ``ilisize optimise write`` checks the best feasible trial again on 30 mismatch samples and writes its sizes.
+
+``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. Neither has run in full yet, so the comparison that chooses the sampler, the margins taken from the last sign-off and the optimised sizes are still open, and ilisize:optimise stands in signoff/pending. tests/test_optimise.py runs two real trials at tt with no samples in CI, and two worker processes with a stand-in trial on one journal file.
+
 Sign-off
 --------
 

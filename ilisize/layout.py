@@ -6,6 +6,7 @@ import math
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -405,16 +406,19 @@ def draw_pcells(jobs):
     if not klayout_path.is_dir():
         raise IlisizeError(f"{klayout_path} is missing")
     DEVICES.mkdir(parents=True, exist_ok=True)
-    jobs_file = DEVICES / "jobs.json"
     # draw into temporary names so that a failed run leaves no half-written cache entry
     pending = []
     for job in missing.values():
-        pending.append(dict(job, gds=job["gds"][: -len(".gds")] + ".partial.gds"))
-    jobs_file.write_text(json.dumps(pending, indent=1))
-    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
-    run = subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"jobs={jobs_file}"],
-                         env=environment, capture_output=True, text=True)
-    jobs_file.unlink()
+        pending.append(dict(job, gds=job["gds"][: -len(".gds")] + f".{os.getpid()}.partial.gds"))
+    # The kit's PCell library writes each of its modules, preprocessed, to a file of a fixed name in the temporary
+    # folder and deletes it after the import, so two klayout runs at once broke each other. Each run therefore gets
+    # a temporary folder of its own, which also holds its jobs file.
+    with tempfile.TemporaryDirectory(prefix="ilisize-klayout-") as private:
+        jobs_file = Path(private) / "jobs.json"
+        jobs_file.write_text(json.dumps(pending, indent=1))
+        environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path), TMPDIR=private)
+        run = subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"jobs={jobs_file}"],
+                             env=environment, capture_output=True, text=True)
     for job in pending:
         part = Path(job["gds"])
         if run.returncode != 0 or not part.exists():
@@ -422,7 +426,7 @@ def draw_pcells(jobs):
                 Path(leftover["gds"]).unlink(missing_ok=True)
             tail = (run.stdout + run.stderr).strip().splitlines()[-5:]
             raise IlisizeError(f"klayout could not draw {job['cell']} {job['parameters']}: " + " | ".join(tail))
-        part.rename(job["gds"][: -len(".partial.gds")] + ".gds")
+        part.rename(job["gds"][: -len(f".{os.getpid()}.partial.gds")] + ".gds")
 
 
 class Library:

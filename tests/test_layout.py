@@ -280,3 +280,17 @@ def test_reference_length_draws_on_the_grid(tmp_path, length):
     layout.write(changed, path)
     top = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == CELL)
     assert off_grid_corners(top) == []
+
+
+def test_a_klayout_run_keeps_its_temporary_files_to_itself(tmp_path, monkeypatch):
+    # The kit's PCell library writes each module with #ifdef blocks, ptap1_code among them, preprocessed to a fixed
+    # name in the temporary folder and deletes it after the import, so two klayout runs at once once failed with
+    # FileNotFoundError. A directory of that name in the shared temporary folder stands in for the other run.
+    shared = tmp_path / "shared"
+    (shared / "ptap1_code_pre.py").mkdir(parents=True)
+    monkeypatch.setenv("TMPDIR", str(shared))
+    monkeypatch.setattr(layout, "DEVICES", tmp_path / "devices")
+    job = layout.pcell_job("rppd", {"w": 1.13, "l": 1.5})
+    layout.draw_pcells([job])
+    assert Path(job["gds"]).exists()
+    assert [path.name for path in shared.iterdir()] == ["ptap1_code_pre.py"]

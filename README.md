@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT`.
 | `make` | builds the Python environment, writes cells/vector_modulator.spice and build/gds/vector_modulator.gds from sizes/vector_modulator.toml, and runs `signoff run signoff/vector_modulator.toml` |
 | `make test` | builds the Python environment and runs the tests |
 
-`make table` rewrites the committed state table, `make characterise` the committed npn13G2 characterisation and `make size` the sizes file, and no other target touches them. The steps also run alone as `ilisize characterise`, `ilisize size`, `ilisize table`, `ilisize netlist` and `ilisize layout`.
+`make table` rewrites the committed state table, `make characterise` the committed npn13G2 characterisation and `make size` the sizes file, and no other target touches them. `make optimise` runs the least-area study and its random baseline under build/optimise and plots their convergence in doc/optimise_convergence.png. The steps also run alone as `ilisize characterise`, `ilisize size`, `ilisize table`, `ilisize optimise`, `ilisize netlist` and `ilisize layout`.
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ The project needs the `signoff` command, which judges the drawn cell (DRC, LVS, 
 | --- | --- |
 | ilisize/ | the Python package and its command `ilisize` |
 | characterisation/ | the npn13G2 characterisation table and its plot |
-| sizes/ | the sizes of the vector modulator |
+| sizes/ | the sizes of the vector modulator and the bounds of its optimiser |
 | cells/ | the generated schematic and state table |
 | benches/ | ngspice decks and their post script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
