@@ -74,13 +74,12 @@ def read_variables(table, where):
     entries = table.get("variables")
     if not isinstance(entries, dict) or not entries:
         raise IlisizeError(f"{where} has no [variables] table")
-    schema_check = sizes_module.load(SIZES)
+    committed = sizes_module.load(SIZES)
     for name, entry in entries.items():
         section, _, key = name.partition(".")
-        if section not in schema_check or key not in schema_check[section]:
+        if section not in committed or key not in committed[section]:
             raise IlisizeError(f"{where}: variable {name} is not a size of {SIZES}")
-        current = schema_check[section][key]
-        integer = isinstance(current, int)
+        integer = isinstance(committed[section][key], int)
         if not isinstance(entry, dict) or "low" not in entry or "high" not in entry:
             raise IlisizeError(f"{where}: variable {name} needs a low and a high bound")
         low, high = entry["low"], entry["high"]
@@ -100,7 +99,10 @@ def read_variables(table, where):
 
 def read_rows(margins, where, limits=LIMITS):
     """The rows of the limits that the states and range benches measure, and the area row, with their margins."""
-    text = Path(limits).read_text()
+    try:
+        text = Path(limits).read_text()
+    except OSError as error:
+        raise IlisizeError(f"limits file {limits} can't be read: {error.strerror}") from None
     rows = []
     for entry in tomllib.loads(text).get("spec", []):
         if entry.get("stretch") or "at" in entry:
