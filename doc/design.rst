@@ -671,81 +671,84 @@ CI
 
 .ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50 minutes with every range run sweeping all 16 amplitude codes.
 
-That case was measured on clean clones of commit 33387ff with an empty HOME, still with the first table, once under ``taskset -c 0,1`` and once on all 8 cores. For these two runs only, the clone's range bench had its stop limits raised above any code's error, so that every clean range run swept all 16 codes. The fault copies put the committed limits back before they built, so each fault run stopped after the first code that missed, as the committed deck does (six codes at most with that table). That change was never committed. The sign-off ran the benches below. A run's CPU time is its ngspice process's time in the 2-core run, where each of the two processes had a core to itself.
+Earlier clean clones missed the 60 minutes on 2 cores. Commit 33387ff, with the first table and every range run forced to sweep all 16 codes, took 62.7 min under ``taskset -c 0,1`` and 28.5 min on all 8 cores, and commit a88ca19, with the refined table, took 63.9 min on 2 cores. In both, the range runs and the two DAC faults held more than half of the CPU time, at about 0.33 CPU-s a state.
+
+Three changes since then cut that time. The transition and compression benches run at 24 points a carrier period, and the compression bench no longer runs -18 dBm (section Transient benches). The DAC switches are drawn in fingers of two units (section Layout), which takes the extracted cell from 542 lv MOS and 3,705 equations to 436 and 3,144.
+
+A clean clone of commit cf219d8 ran with an empty HOME under ``taskset -c 0,1`` while the machine's other six cores stayed idle. It exited 0 in 47.7 min and ended SIGNOFF OPEN, with only safe_operating_area open and all five faults caught. A poller read the CPU time of every ngspice process of the run from /proc once a second, which the table gives a bench. The 30 range runs swept 6,720 states, 208 to 256 a run, at 0.25 CPU-s a state with the reading of the netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - states or time points a run
+     - CPU-s
      - CPU-s a run
-   * - states, 27 C
+   * - states, 27 C, corners, samples and logic level
      - 40
-     - 16 states
-     - 9.5
+     - 303
+     - 7.6
    * - states, -40 and 125 C
      - 10
-     - 16 states
-     - 24.3
+     - 278
+     - 27.8
    * - range
      - 30
-     - 256 states
-     - 84.7
+     - 1700
+     - 56.7
    * - band
      - 5
-     - 16 states at 4 frequencies
-     - 10.9
+     - 40
+     - 7.9
    * - transition
      - 5
-     - 2 AC points and 2 transients of 2,113 points
-     - 142.6
+     - 417
+     - 83.4
    * - compression
      - 5
-     - 5 to 8 levels of 329 points
-     - 40.4
-   * - faults tail_shrunk and iq_sense_inverted
-     - 30 each
-     - 16 states
-     - 10 to 14
-   * - faults dac_bit_weight and dac_switch_miswired
-     - 30 each
-     - 16 to 96 states
-     - about 33 at 96 states
+     - 275
+     - 55.0
+   * - safe operating area, 27 C at every corner and tt at -40, 27 and 125 C
+     - 8
+     - 312
+     - 39.0
+   * - fault tail_shrunk, states
+     - 30
+     - 150
+     - 5.0
+   * - fault iq_sense_inverted, states
+     - 30
+     - 186
+     - 6.2
+   * - fault dac_bit_weight, range
+     - 30
+     - 587
+     - 19.6
+   * - fault dac_switch_miswired, range
+     - 30
+     - 687
+     - 22.9
+   * - all ngspice runs of the whole run
+     - 
+     - 4962
+     - 
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - 2 cores
-     - 8 cores
+   * - part of the run of commit cf219d8 on 2 cores
+     - wall time
    * - install
-     - 32 s
-     - 20 s
+     - 35 s
    * - netlist and layout
      - 8 s
-     - 10 s
    * - tests
-     - 36 s
-     - 32 s
-   * - sign-off, DRC, LVS and extraction, added up
-     - 46 s
-     - 27 s
-   * - sign-off, benches
-     - 35.1 min
-     - 9.4 min
-   * - sign-off, five planted faults
-     - 26.3 min
-     - 18.1 min
+     - 96 s
+   * - state table of the rebuilt check, DRC, LVS, extraction and benches
+     - 29.3 min, of which the benches 29.0 min as the sign-off reports them
+   * - five planted faults
+     - 16.0 min
    * - whole run
-     - 62.7 min
-     - 28.5 min
-   * - CPU time of the whole run
-     - 123 min
-     - 116 min
+     - 47.7 min
 
-The 2-core run missed the 50 minutes by about 13 and the 60 minutes by 2.7. Other simulations shared the machine's remaining cores during both runs, and on all 8 cores they shared the cores of the run itself. In the 8-core run the runs of each fault started two at a time, and a pair waited for its slower run, so the faults kept the cores less busy than the benches.
-
-The range runs and the two DAC faults hold more than half of the CPU time, and their cost is the cost of a state. With mismatch a state takes about 0.33 CPU-s at 27 C, against 0.27 without, and the bench settings of section Benches leave little more to take. About 15 Newton iterations from a cold start are fixed by the rebuild of each analysis, and most of each iteration is spent in the 542 PSP instances of the extracted cell. Fewer states would cut it, but the specification sets 30 samples of 16 codes.
-
-Since that run the compression bench has gone back to six carrier periods after six of settling (section Transient benches), about 100 CPU-s a run, and the safe-operating-area bench has joined the sign-off with 7 runs of 32 to 54 CPU-s. With the refined table the committed range bench stops after code 12, so a clean range run holds 208 states, and each DAC fault run stops after 4 or 5 codes (single runs at tt and seed 7 on the extracted netlists of each fault copy). A clean clone of commit a88ca19, with the refined table, the six-period compression window and the safe-operating-area rows, ran under ``taskset -c 0,1`` while a second clone used the other six cores. Its tests took 68 s, its benches 40.9 min and its faults 21.0 min, and the whole run took 63.9 min and ended SIGNOFF OPEN, with only safe_operating_area open. So the committed tree misses the 60 minutes on 2 cores as well. The range runs and the two DAC faults stay the largest part, and the cost of a state on the extracted cell is where the next cut has to come from.
+The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, 42 CPU-s. The plan's 50 minutes hold with the range runs as the committed table leaves them. With every range run at 16 codes, the 20 runs that stopped after 13 codes would add 960 states, about 230 CPU-s at the cost above, and the run would come to about 49.7 min on 2 cores by that estimate, at the edge of the 50. A clean clone of commit a1b2817, the same benches, with the range stop limits of the clean runs raised as in the run of 33387ff, took 61.7 min under ``taskset -c 0,1``, and the same clone unchanged 60.1 min. Both ran while a third clone used four of the other six cores and a fourth the remaining two, and their sign-off benches took 39.2 and 41.1 min against 29.0 min alone, so they measure the load of the machine as much as the run. A full-sweep run alone on 2 cores was not made. The full-sweep run of commit cf219d8 on all 8 cores is below.
