@@ -581,7 +581,39 @@ The margins come from the committed sizes, run once as a trial (``ilisize.optimi
      - 15967 um2
      - 0
 
-``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. The comparison that chooses the sampler and the optimised sizes are still open, and ilisize:optimise stands in signoff/pending. tests/test_optimise.py runs two real trials at tt with no samples in CI, and two worker processes with a stand-in trial on one journal file.
+``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. The first studies ran 100 trials each with the code of commit c9eac8a, as ``make optimise OPTIMISE_TRIALS=100``, on all 8 cores of the machine with nothing else running. Both samplers drew the same first ten trials, because TPE starts from random trials of the same seed. A trial that the generator could not build counts as one of the 100. doc/optimise_convergence.png, made by ``ilisize optimise report`` after both studies, plots the least feasible area against the trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - feasible trials
+     - first feasible
+     - best after 25
+     - best after 50
+     - best after 100
+     - wall time
+     - CPU time
+   * - TPE
+     - 55
+     - trial 4
+     - 11609 um2
+     - 11033 um2
+     - 10853 um2
+     - 18.8 min
+     - 133 min
+   * - random
+     - 29
+     - trial 4
+     - 11609 um2
+     - 11609 um2
+     - 11609 um2
+     - 12.1 min
+     - 77 min
+
+TPE reached a smaller feasible area and twice the feasible trials with the same count, so ``make optimise`` keeps TPE for the study and the random search as its baseline. The random study ran faster because more of its trials stopped early, in the layout generator. No study reached 200 trials yet.
+
+The best TPE trial, 96, has 10853 um2, with input pairs of two emitters, DAC units 0.3 um long, two supply capacitors of 11.5 um and a 59.4 um reference. ``ilisize optimise write`` checked it again on 30 mismatch samples and refused it: its control range fell to 15.54 dB at seed 12, against at least 21.28 dB over the five corners and the four seeds of the study. This is the first attempt of the study, and no sizes were written. A margin on the control range cannot simply close the gap, because the trial takes its least range over the corners as well, and there the committed sizes already read 21.21 dB. The trial's range over the mismatch seeds alone has to be held apart from its range over the corners, with its own margin, before the study runs again, so ilisize:optimise stands in signoff/pending. tests/test_optimise.py runs two real trials at tt with no samples in CI, and two worker processes with a stand-in trial on one journal file.
 
 Sign-off
 --------
