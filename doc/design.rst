@@ -547,7 +547,7 @@ A trial writes its sizes into its own folder under build/optimise, takes its are
 
 The study runs in optuna. Each worker process runs as many trials at once as it has cores, each trial one ngspice job at a time on the project's runner, and only one trial at a time draws geometry, because new PCells go into one cache. A progress bar counts the trials. The study lives in a journal file under build/optimise unless ``--storage`` names another optuna storage, and an RDB storage keeps a heartbeat of every running trial, so that a trial of a worker that died is marked failed. Each worker seeds its sampler with the study's seed plus its index. A trial is proposed and counted under a file lock beside the journal, so the workers on one machine stop at the set count of trials between them, and a proposal that repeats the sizes of a trial already held is dropped before it runs. Workers on several machines share no such lock, and their study can overrun by one trial a worker, and is not reproducible from its seed. ``ilisize optimise report`` gives the trials to the first feasible design and the least feasible area after 25, 50, 100 and 200 trials and plots the convergence, and ``ilisize optimise write`` checks the best feasible trial again on 30 mismatch samples and writes its sizes.
 
-The margins come from the committed sizes, run once as a trial (``ilisize.optimise.Trial`` with no variable changed, at the five corners and seeds 1 to 4, 97 s on one core) and once through the sign-off of commit f6a804b on four cores, extracted and with 30 samples. Each margin is the amount by which the sign-off read the row worse than the trial, and 0 where the trial read it worse. The trial takes its worst over the corners as well as the samples, and its control range of 21.21 dB came from a corner, while the sign-off holds that row on the samples only.
+The margins come from the committed sizes, run once as a trial with the code of commit a1b2817 (``ilisize.optimise.Trial`` with no variable changed, at the five corners and seeds 1 to 4, 97 s on one core) and once through the sign-off of commit f6a804b on four cores, extracted and with 30 samples. Each margin is the amount by which the sign-off read the row worse than the trial, and 0 where the trial read it worse. The trial takes its worst over the corners as well as the samples, and its control range of 21.21 dB came from a corner, while the sign-off holds that row on the samples only.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import CELL
 from .errors import IlisizeError
@@ -65,7 +66,7 @@ def size(arguments):
 def optimise(arguments):
     from . import optimise as module
     plan = module.read_plan(arguments.bounds)
-    folder = module.Path(arguments.folder)
+    folder = Path(arguments.folder)
     if arguments.action == "run":
         done = module.run_study(arguments.study, arguments.trials, plan, arguments.sampler, arguments.worker,
                                 arguments.storage, folder, arguments.workers)

@@ -137,12 +137,15 @@ def current_limits():
     return limits
 
 
-def wire_width(current, layer, least=WIRE):
-    """The narrowest wire of a layer that carries current in mA, in whole steps of two grid units.
+def snap_up_even(value):
+    """value rounded up to a whole number of two grid units, so that a wire of that width centred on a grid point
+    keeps its edges on the grid."""
+    return round(2 * snap_up(value / 2), 3)
 
-    A wire of an odd number of grid units centred on a grid point would put its edges half a unit off the grid.
-    """
-    return max(least, round(2 * snap_up(current / current_limits()[layer] / 2), 3))
+
+def wire_width(current, layer, least=WIRE):
+    """The narrowest wire of a layer that carries current in mA."""
+    return max(least, snap_up_even(current / current_limits()[layer]))
 
 
 def via_array(layer, box, enclosure=0.06, end=None):
@@ -1679,8 +1682,7 @@ class Router:
         return found
 
     def width(self, current, radius):
-        # whole steps of two grid units, as in wire_width, since a route is drawn about its centre line
-        needed = round(2 * snap_up(current / self.density / 2), 3) if current > 0 else WIRE
+        needed = snap_up_even(current / self.density) if current > 0 else WIRE
         return min(max(WIRE, needed), capacity_width(radius))
 
     def route(self, net, pins, current):
