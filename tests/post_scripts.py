@@ -1,6 +1,10 @@
 import re
 from pathlib import Path
 
+from ilisize import table
+
+STAND_IN_TABLE = Path(__file__).resolve().parent / "cases/stand_in_states.csv"
+
 
 def assert_fails_with(done, cause):
     """A post script that fails prints nothing on stdout and one line on stderr that names the cause."""
@@ -28,3 +32,11 @@ def bench_at_points(deck, points, folder):
     copy = Path(folder) / deck.name
     copy.write_text("\n".join(lines) + "\n")
     return copy
+
+
+def bench_with_table(deck, folder, points=None):
+    """A copy of a bench in folder that reads the state table of STAND_IN_TABLE, whose codes the hand calculations of
+    the stand-in benches work from, and runs at another number of points a carrier period when given."""
+    deck = Path(deck).resolve()
+    copy = table.bench_copies(Path(folder) / "table", table.read(STAND_IN_TABLE), [deck]) / deck.name
+    return copy if points is None else bench_at_points(copy, points, folder)

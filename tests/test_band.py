@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from post_scripts import assert_fails_with
+from post_scripts import STAND_IN_TABLE, assert_fails_with, bench_with_table
 
 from ilisize import kit, runner, table
 
@@ -120,12 +120,12 @@ def test_bad_data_file_fails_with_its_cause(folder, change, arguments, cause):
     assert_fails_with(done, cause)
 
 
-def test_stand_in_phase_follows_its_q_section():
+def test_stand_in_phase_follows_its_q_section(tmp_path):
     # tests/cases/vector_modulator_behavioural.spice delays the Q input through 200 ohm and 2 fF, which turns it by
-    # -atan(2 pi f 0.4 ps) = -8.15, -8.58, -9.00 and -9.42 deg at 57, 60, 63 and 66 GHz. With the table's codes each
+    # -atan(2 pi f 0.4 ps) = -8.15, -8.58, -9.00 and -9.42 deg at 57, 60, 63 and 66 GHz. With the stand-in table's codes each
     # output is 2 * 40 mS / 127 * (s_i c_i + j s_q c_q / (1 + j w 0.4 ps)) across 25 ohm and 20 fF per side, and the
     # 16 states of code 0 give an RMS phase error of 5.220, 5.328, 5.448 and 5.578 deg.
-    states = [row[3:] for row in table.read(ROOT / "cells/vector_modulator_states.csv")[:16]]
+    states = [row[3:] for row in table.read(STAND_IN_TABLE)[:16]]
 
     def gain(frequency_ghz, sign_i, code_i, sign_q, code_q):
         omega = 2 * math.pi * frequency_ghz * 1e9
@@ -136,7 +136,8 @@ def test_stand_in_phase_follows_its_q_section():
     expected = {frequency: post.phase_rms_deg([gain(frequency, *controls) for controls in states]) for frequency in FREQUENCIES_GHZ}
     assert [round(expected[frequency], 3) for frequency in FREQUENCIES_GHZ] == [5.183, 5.308, 5.442, 5.587]
     names = tuple(f"phase_rms_{frequency}ghz_deg" for frequency in FREQUENCIES_GHZ) + ("phase_rms_max_deg",)
-    job = runner.Job("band_stand_in", Path("benches/band.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
+    job = runner.Job("band_stand_in", bench_with_table(Path("benches/band.sp"), tmp_path),
+                     Path("tests/cases/vector_modulator_behavioural.spice"),
                      kit.corners()["tt"], figures=names, post="python3 benches/states_post.py band")
     result = runner.run(job)
     gains = post.read_band(result.folder / "band.dat")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from post_scripts import assert_fails_with, bench_at_points
+from post_scripts import STAND_IN_TABLE, assert_fails_with, bench_with_table
 
 from ilisize import kit, runner, table
 
@@ -165,10 +165,10 @@ def test_bad_data_file_fails_with_its_cause(folder, change, cause):
 
 
 def stand_in_fundamental(cubic, power_dbm):
-    """Fundamental of the stand-in's output at state 0 of the table, in codes times the I input. The I path compresses
+    """Fundamental of the stand-in's output at state 0 of the stand-in table, in codes times the I input. The I path compresses
     as v - cubic v^3, whose fundamental for v = A cos wt is (1 - 0.75 cubic A^2) of its small-signal gain, and the Q
     input, j times the I input, passes uncompressed."""
-    sign_i, code_i, sign_q, code_q = table.read(ROOT / "cells/vector_modulator_states.csv")[0][3:]
+    sign_i, code_i, sign_q, code_q = table.read(STAND_IN_TABLE)[0][3:]
     return ((1 - 2 * sign_i) * code_i * (1 - 0.75 * cubic * amplitude(power_dbm) ** 2)
             + 1j * (1 - 2 * sign_q) * code_q)
 
@@ -185,14 +185,13 @@ STAND_IN_BOUNDS = {32: {"gain_db": 0.01, "ip1db_db": 0.05}, 24: {"gain_db": 0.02
 
 
 def stand_in_deck(points, folder):
-    deck = Path("benches/compression.sp")
-    return deck if points == 24 else bench_at_points(deck, points, folder)
+    return bench_with_table(Path("benches/compression.sp"), folder, None if points == 24 else points)
 
 
 @pytest.mark.parametrize("points", sorted(STAND_IN_BOUNDS))
 def test_stand_in_compresses_as_its_cubic(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice gives the I path 40 mS / 127 a code * (1 - 10 v^2) v, and state 0 of
-    # the table is the I code +124 and the Q code -1. The fundamental is 124 (1 - 7.5 A^2) - j1 codes, which falls
+    # the stand-in table is the I code +124 and the Q code -1. The fundamental is 124 (1 - 7.5 A^2) - j1 codes, which falls
     # 1 dB below its gain at -40 dBm at A^2 = 0.014519, 72.6 uW, -11.391 dBm.
     # The bench steps in 1 dB and interpolates between -12 dBm (0.862 dB) and -11 dBm (1.100 dB), which reads -11.42 dBm.
     def compression_db(power_dbm):

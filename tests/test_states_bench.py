@@ -4,6 +4,7 @@ from pathlib import Path
 
 import planted
 import pytest
+from post_scripts import STAND_IN_TABLE, bench_with_table
 
 from ilisize import kit, runner, table
 
@@ -42,14 +43,14 @@ def expected_supply_ma(sign_i, code_i, sign_q, code_q):
 
 @pytest.fixture(scope="module")
 def states():
-    rows = table.read(ROOT / "cells/vector_modulator_states.csv")
-    return [row[3:] for row in rows]
+    return [row[3:] for row in table.read(STAND_IN_TABLE)]
 
 
 def run(folder, bench, figures, arguments=""):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
-        job = runner.Job(f"{bench}_behavioural", Path(f"benches/{bench}.sp"), Path("tests/cases/vector_modulator_behavioural.spice"),
+        job = runner.Job(f"{bench}_behavioural", bench_with_table(Path(f"benches/{bench}.sp"), folder),
+                         Path("tests/cases/vector_modulator_behavioural.spice"),
                          kit.corners()["tt"], figures=figures, post=f"python3 benches/states_post.py {arguments}".rstrip())
         return runner.run(job, root=folder)
 

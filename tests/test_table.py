@@ -165,15 +165,84 @@ def test_reference_reaches_every_state_of_the_top_code_when_the_curves_turn():
 
 
 def test_correction_moves_a_state_that_the_interaction_leaves_short():
-    # State 16, 0 degrees at code 1, is 0.79433 * 127 = 100.88 codes. Measured one code short, it moves to 102.
+    # State 16, 0 degrees at code 1, is 0.79433 * 127 = 100.88 codes. Measured one code short, its I code rises by one.
     curves = curves_of(linear)
     lsb = GAIN / 127
+    plain = table.refine(curves, lambda rows: [curves.predicted(*row[3:]) for row in rows])[0]
     rows, gain, changed, first, corrected = table.refine(
         curves, lambda rows: [curves.predicted(*row[3:]) - (lsb if row[0] == 16 else 0) for row in rows])
-    assert rows[16][3:] == (0, 102, 0, 0)
+    assert rows[16][4] == plain[16][4] + 1 == 102
     assert changed == 1
-    assert [row for row in rows if row[0] != 16] == [row for row in table.rounded(7) if row[0] != 16]
+    assert [row for row in rows if row[0] != 16] == [row for row in plain if row[0] != 16]
     assert len(first[0]) == len(first[1]) == len(corrected) == 16
+
+
+# choice of a code's states
+
+LIMITS = (6.0, 1.0)
+
+
+def ideal_code(level_db=-6.0):
+    return [10 ** (level_db / 20) * cmath.exp(1j * math.radians(22.5 * state)) for state in range(16)]
+
+
+def turned(gain, degrees):
+    return gain * cmath.exp(1j * math.radians(degrees))
+
+
+def test_cost_of_a_code_by_hand():
+    # every state but 0 turned by 2 deg gives 2 sqrt(15/16) deg, and a level 0.5 dB above the aim adds 0.25
+    gains = [gain if state == 0 else turned(gain, 2) for state, gain in enumerate(ideal_code())]
+    assert table.code_cost(gains, -6.5, LIMITS) == pytest.approx((2 * math.sqrt(15 / 16) / 6) ** 2 + 0.25, abs=1e-9)
+
+
+def test_choice_turns_the_set_to_a_state_zero_that_lies_off_its_target():
+    # The nearest vector of state 0 lies 4 deg off and its second 0.5 deg off; each other state has its target and,
+    # second, its target turned like the first state 0, which the choice takes to turn the whole set with it.
+    code = ideal_code()
+    vectors = [[turned(code[0], 4), turned(code[0], 0.5)]]
+    vectors += [[gain, turned(gain, 4)] for gain in code[1:]]
+    assert table.choose(vectors, -6.0, LIMITS) == [0] + [1] * 15
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_takes_the_nearer_of_two_unequal_candidates_in_either_order(order):
+    code = ideal_code()
+    vectors = [[gain, gain] for gain in code]
+    pair = [turned(code[5], 3), turned(code[5], 1)]
+    vectors[5] = [pair[index] for index in order]
+    chosen = table.choose(vectors, -6.0, LIMITS)
+    assert vectors[5][chosen[5]] == pair[1]
+    assert chosen[:5] + chosen[6:] == [0] * 15
+
+
+def test_choice_keeps_the_nearest_set_on_a_tie():
+    code = ideal_code()
+    assert table.choose([[gain, gain] for gain in code], -6.0, LIMITS) == [0] * 16
+
+
+def test_choice_is_never_worse_than_the_nearest_set():
+    # curves that compress and lag at low codes, as the input pair does when its current falls
+    curves = curves_of(lambda fraction: fraction**0.6, lambda fraction: 0.8 * (1 - fraction) ** 2)
+    gain = table.reference(curves)
+    nearest = table.predictions(curves, table.search(curves, gain))
+    chosen = table.predictions(curves, table.chosen_rows(curves, gain, limits=LIMITS))
+    for code in range(16):
+        level = 20 * math.log10(abs(gain)) - 2 * code
+        part = slice(16 * code, 16 * code + 16)
+        assert table.code_cost(chosen[part], level, LIMITS) <= table.code_cost(nearest[part], level, LIMITS)
+
+
+def test_choice_never_takes_a_vector_of_zero_gain():
+    code = ideal_code()
+    vectors = [[0j, gain] for gain in code]
+    assert table.choose(vectors, -6.0, LIMITS) == [1] * 16
+
+
+def test_choice_without_the_limits_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(Exception, match="limits file"):
+        table.chosen_rows(curves_of(linear), GAIN)
 
 
 def test_figures_of_a_code():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from post_scripts import assert_fails_with, bench_at_points
+from post_scripts import assert_fails_with, bench_with_table
 
 from ilisize import kit, runner
 
@@ -310,7 +310,7 @@ STAND_IN_BOUNDS = {32: {"settle_ns": 0.01, "deg": 0.2, "db": 0.01}, 24: {"settle
 def test_stand_in_settles_as_its_control_filters(tmp_path, points):
     # tests/cases/vector_modulator_transient.spice filters the signs with 100 ps and the codes with 200 ps, and its
     # output is 2 * 40 mS * (25 ohm beside 20 fF) / 127 = (1.9314 - j0.3641) / 127 times the I input a code, as in the
-    # compression test. The table gives state 0 the I code +124 and the Q code -1, state 8 -125 and +2, and state 4
+    # compression test. The stand-in table gives state 0 the I code +124 and the Q code -1, state 8 -125 and +2, and state 4
     # +1 and +124, so the AC point gives state 8 -1.8953 + j0.3888 and state 4 0.3707 + j1.8829.
     # 0 to 8 turns both signs with u = exp(-t / 100 ps) and adds one code to each VGA with v = exp(-t / 200 ps), so
     # over its final value the output is (0.997 (2u - 1)(125 - v) + j(1 - 2u)(2 - v)) / (-125 + j2). The 20 mV drive
@@ -325,9 +325,7 @@ def test_stand_in_settles_as_its_control_filters(tmp_path, points):
     # as in STAND_IN_BOUNDS, and the bounds of its settle time follow.
     # The run's last window is centred 0.982 ns after the step, where the 0 to 4 step is still u = 0.0074 from its end,
     # at -0.42 deg and -0.064 dB.
-    deck = Path("benches/transition.sp")
-    if points != 24:
-        deck = bench_at_points(deck, points, tmp_path)
+    deck = bench_with_table(Path("benches/transition.sp"), tmp_path, None if points == 24 else points)
     bounds = STAND_IN_BOUNDS[points]
     job = runner.Job(f"transition_stand_in_{points}", deck, Path("tests/cases/vector_modulator_transient.spice"),
                      kit.corners()["tt"], figures=("settle_ns", "settle_0_to_8_ns", "settle_0_to_4_ns"),
