@@ -135,7 +135,9 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The first sizes come from the hand calculation below, which ilisize/hand.py carries out from the sizes. ``ilisize size`` now computes the sizes from the characterisation and the limits (doc/first_sizing.rst). Its output differs from the committed sizes in the geometry of nine rppd resistors and is not adopted. Its 52.7 um reference resistor first made the layout generator draw wires off the 5 nm grid, because a wire width of an odd number of grid units was drawn about a centre line on the grid, and every width is now a whole number of 10 nm. Its sizes then drew and passed DRC and LVS, but the sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees, against a least 23.11 dB of the hand sizes in 26 samples of the stopped run of commit 9d055b5. One of its findings is taken. Each 4 um load resistor carried 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, so the loads are 4.5 um wide, as the first sizing gives, and 1.83 um long for the same 121 Ohm, 1.16 mA/um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The sizes of sizes/vector_modulator.toml come from ``ilisize size`` (doc/first_sizing.rst) since commit 3b20ed3. Before that they came from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+
+The first sizes were not adopted at first. The sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees. A trial of the same sizes through ``ilisize.optimise.Trial`` with the code of commit c0881dc showed the cause. At tt, without mismatch, its table already read 4.33 degrees at code 9, against 1.03 degrees for the hand sizes, because the nearest state of each phase left a large error at that code. The state table now chooses the states of each code together (section State table), and the same trial with the code of commit 3b20ed3 read 0.82 degrees at code 9 and a least control range of 25.99 dB over the corners and seeds 1 to 6, 11 and 14. That sign-off also found each 4 um load of the hand sizes carrying 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, and the loads of the first sizing are 4.5 um wide, 1.16 mA/um.
 
 Reference and DAC
 ~~~~~~~~~~~~~~~~~
@@ -218,9 +220,13 @@ State table
 
 The schematic is the text that ``ilisize netlist`` makes from the same sizes. ilisize/wiring.py builds the layout with the layout generator and takes each net's metal from it, the shapes that the generator claims for the net, its routes and the device landings on it. The area and edge of that metal on each layer, with overlaps counted once, times the area and edge capacitance of the layer in the kit's technology LEF give the net's capacitance to substrate, for Metal3 12.0 aF/um2 and 44.8 aF/um. Shielding, coupling between nets, metal inside the PCells and vias are left out. The estimate is a capacitor from each net to VSS in build/table/vector_modulator_wired.spice.
 
-benches/vga_sweep.sp runs each VGA over its 128 codes and both signs with the other VGA at code 0, one operating point and one AC point each, with the fixture of the states bench. A state is predicted as the I curve plus the Q curve, less the point with both VGAs at code 0. Its target is 10^(-m/10) e^(jθ) times a reference gain. The reference has the phase of the I VGA at full scale and the least reach of the predicted vectors over the 16 phases of the top code. The least axis gain would be too large, because each VGA lags by some 15 degrees at a quarter of full scale, so at 67.5 degrees the I component takes from the Q one and the Q VGA at full scale falls short. For each state the search takes the nearest of all 4 x 128 x 128 candidates, and the largest move from the first table is 35 codes. A copy of benches/range.sp with its stop limits raised then runs the 256 chosen states. The VGAs share the load, so a measured state lies up to 0.8% from its prediction, and one correction pass adds each state's measured difference and searches again.
+benches/vga_sweep.sp runs each VGA over its 128 codes and both signs with the other VGA at code 0, one operating point and one AC point each, with the fixture of the states bench. A state is predicted as the I curve plus the Q curve, less the point with both VGAs at code 0. Its target is 10^(-m/10) e^(jθ) times a reference gain. The reference has the phase of the I VGA at full scale and the least reach of the predicted vectors over the 16 phases of the top code. The least axis gain would be too large, because each VGA lags by some 15 degrees at a quarter of full scale, so at 67.5 degrees the I component takes from the Q one and the Q VGA at full scale falls short.
 
-Every simulated gain is rounded to 1e-6 before any choice, so that the committed table and the one the build makes agree byte for byte. The least margin between the two nearest candidates of a state was 1.5e-5 in the search and 1.7e-4 in the correction. The step takes about 18 CPU-seconds.
+At low codes the lag grows fast. With the first sizes at tt each VGA lags its full-scale phase by 50 degrees at code 9 and by 80 degrees at code 4, so the candidates of a low amplitude code lie on a turned and uneven grid, and the nearest candidate of each state left errors of 4 to 9 degrees in some states of codes 9 to 15. The rows phase_rms and gain_rms measure each state against state 0 of its code and against the code's mean level, not against the target, so the table chooses the 16 states of each amplitude code together. It keeps the 24 candidates nearest each state's target of all 4 x 128 x 128. For each candidate of state 0, and for 13 levels from 0.3 dB under to 0.3 dB over the code's aim, it takes for each other state the candidate nearest in phase to state 0 turned by the state's step and nearest in level. Of these sets it keeps the one whose phase_rms over 6 degrees, gain_rms over 1 dB and mean level's distance from the aim over 1 dB, squared and summed, is least. The nearest set is tried first and kept on a tie.
+
+A copy of benches/range.sp with its stop limits raised then runs the 256 chosen states. The VGAs share the load, so a measured state lies up to 0.8% from its prediction, and one correction pass adds each state's measured difference and chooses again.
+
+Every simulated gain is rounded to 1e-6 before any choice, so that the committed table and the one the build makes agree byte for byte. ``make table`` took 22 CPU-seconds for the sizes of commit 3b20ed3, of which the two choices took about 4.
 
 The table compares the estimate with the capacitors that the extracted netlist of commit 33387ff holds on the same nets.
 
@@ -299,6 +305,65 @@ On the schematic with the estimate at tt, the table of commit b57abf1 meets both
      - 7.77 to 12.05, 23.50 to 31.87
 
 With the new table, codes 0 to 11 met both limits at all ten points, with at most 4.21 degrees and 0.71 dB. The largest supply of codes 1 to 15 in these runs was 7.23 mA, against 9.78 mA at code 0.
+
+The table below gives phase_rms and gain_rms of each amplitude code of the first sizes at tt, on the wired schematic, from the range bench of ``ilisize.optimise.Trial`` run once with the code of each commit. Each trial builds its own table as ``ilisize table`` does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude code
+     - nearest states, commit c0881dc
+     - chosen states, commit 3b20ed3
+   * - 0
+     - 0.24 deg, 0.02 dB
+     - 0.09 deg, 0.02 dB
+   * - 1
+     - 0.26 deg, 0.03 dB
+     - 0.09 deg, 0.02 dB
+   * - 2
+     - 0.42 deg, 0.02 dB
+     - 0.26 deg, 0.03 dB
+   * - 3
+     - 0.53 deg, 0.03 dB
+     - 0.30 deg, 0.02 dB
+   * - 4
+     - 0.42 deg, 0.05 dB
+     - 0.39 deg, 0.04 dB
+   * - 5
+     - 0.52 deg, 0.11 dB
+     - 0.36 deg, 0.05 dB
+   * - 6
+     - 1.07 deg, 0.10 dB
+     - 0.54 deg, 0.11 dB
+   * - 7
+     - 1.51 deg, 0.19 dB
+     - 0.79 deg, 0.22 dB
+   * - 8
+     - 1.24 deg, 0.34 dB
+     - 0.55 deg, 0.10 dB
+   * - 9
+     - 4.33 deg, 0.25 dB
+     - 0.82 deg, 0.09 dB
+   * - 10
+     - 2.67 deg, 0.27 dB
+     - 1.83 deg, 0.18 dB
+   * - 11
+     - 1.77 deg, 0.48 dB
+     - 1.24 deg, 0.31 dB
+   * - 12
+     - 4.79 deg, 0.40 dB
+     - 2.00 deg, 0.31 dB
+   * - 13
+     - 4.66 deg, 0.28 dB
+     - 1.68 deg, 0.55 dB
+   * - 14
+     - 4.72 deg, 0.85 dB
+     - 2.88 deg, 0.41 dB
+   * - 15
+     - 5.51 deg, 0.76 dB
+     - 3.96 deg, 0.76 dB
+
+The chosen states read at most 2.0 degrees down to code 13, where the nearest ones read up to 4.8 degrees from code 9 on. The trial of commit 3b20ed3 also ran at the four other corners and at seeds 1 to 6, 11 and 14, and its least control range was 25.99 dB, at seed 11, where code 14 missed phase_rms. The trial of commit c0881dc ran at tt and seeds 1, 2, 11 and 14, and its least control range was 21.85 dB, at seed 11.
 
 Layout
 ------

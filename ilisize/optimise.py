@@ -25,6 +25,9 @@ BENCH_FIGURES = {"states": ("phase_rms_deg", "gain_rms_db", "peak_gain_db", "sup
 AREA_FIGURE = f"{CELL}.area_um2"
 # a constraint value that marks a trial whose figures could not be measured
 UNMEASURED = 1e3
+# The sign-off holds a row with mismatch samples over those samples at tt alone, and every other row over the corners,
+# so a trial holds each row over its own seeds or over the corners in the same way.
+SAMPLES, CORNERS = "samples", "corners"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -48,6 +51,7 @@ class Row:
     bound: str
     limit: float
     margin: float
+    held_over: str = CORNERS
 
     def violation(self, value):
         """How far value lies past the limit less the margin; at most 0 where it holds."""
@@ -63,6 +67,8 @@ class Plan:
     seed: int
     samples: tuple
     corners: dict
+    # the rows with the margins of the check of the chosen trial on 30 samples
+    recheck_rows: tuple = ()
 
 
 def _number(value):
@@ -98,7 +104,8 @@ def read_variables(table, where):
 
 
 def read_rows(margins, where, limits=LIMITS):
-    """The rows of the limits that the states and range benches measure, and the area row, with their margins."""
+    """The rows of the limits that the states and range benches measure, and the area row, with their margins. A row
+    with mismatch samples in the limits is held over the trial's seeds, and any other over the corners."""
     try:
         text = Path(limits).read_text()
     except OSError as error:
@@ -117,7 +124,8 @@ def read_rows(margins, where, limits=LIMITS):
         margin = margins.get(entry["name"])
         if not _number(margin) or margin < 0:
             raise IlisizeError(f"{where}: [margins] gives row {entry['name']} no margin of 0 or more")
-        rows.append(Row(entry["name"], entry["figure"], bounds[0], entry[bounds[0]], margin))
+        held_over = SAMPLES if entry.get("samples") else CORNERS
+        rows.append(Row(entry["name"], entry["figure"], bounds[0], entry[bounds[0]], margin, held_over))
     unknown = sorted(set(margins) - {row.name for row in rows})
     if unknown:
         raise IlisizeError(f"{where}: [margins] names {', '.join(unknown)}, which the study does not measure")
@@ -138,8 +146,16 @@ def read_plan(path=BOUNDS, limits=LIMITS):
         raise IlisizeError(f"{path}: study.seed is not a whole number of 0 or more")
     if not isinstance(samples, list) or not all(isinstance(sample, int) and not isinstance(sample, bool) for sample in samples):
         raise IlisizeError(f"{path}: study.samples is not a list of mismatch seeds")
-    return Plan(read_variables(table_, path), read_rows(table_.get("margins", {}), path, limits), seed, tuple(samples),
-                kit.corners(limits))
+    rows = read_rows(table_.get("margins", {}), path, limits)
+    recheck = table_.get("recheck_margins", {})
+    unknown = sorted(set(recheck) - {row.name for row in rows if row.held_over == SAMPLES})
+    if unknown:
+        raise IlisizeError(f"{path}: [recheck_margins] names {', '.join(unknown)}, which no study row holds over samples")
+    for name, margin in recheck.items():
+        if not _number(margin) or margin < 0:
+            raise IlisizeError(f"{path}: [recheck_margins] gives row {name} no margin of 0 or more")
+    recheck_rows = tuple(dataclasses.replace(row, margin=recheck[row.name]) if row.name in recheck else row for row in rows)
+    return Plan(read_variables(table_, path), rows, seed, tuple(samples), kit.corners(limits), recheck_rows)
 
 
 def sizes_of(params, base):
@@ -171,15 +187,16 @@ class Outcome:
 
 
 def worst(rows, found):
-    """The constraint value of each row from the figures of every run, the worst run for each."""
+    """The constraint value of each row from the figures of the runs over which it is held, the worst run for each.
+    found holds the area and, under SAMPLES and CORNERS, each figure's readings."""
     values = []
     for row in rows:
         if row.figure == AREA_FIGURE:
             readings = [found[AREA_FIGURE]]
         else:
-            readings = found.get(row.figure.partition(".")[2], [])
+            readings = found.get(row.held_over, {}).get(row.figure.partition(".")[2], [])
         if not readings:
-            raise IlisizeError(f"no run measured {row.figure}")
+            raise IlisizeError(f"no run over the {row.held_over} measured {row.figure}")
         values.append(max(row.violation(value) for value in readings))
     return values
 
@@ -190,21 +207,27 @@ class Trial:
     # PCells of new sizes are drawn into one cache, so only one trial at a time runs the geometry
     geometry = threading.Lock()
 
-    def __init__(self, name, params, plan, folder, base):
+    def __init__(self, name, params, plan, folder, base, workers=1):
         self.name, self.params, self.plan = name, params, plan
         self.folder = Path(folder)
         self.base = base
+        self.workers = workers
 
     def jobs(self, netlist_path, rows):
+        """(kind, job) of each bench at each corner or seed over which some row of the plan is held."""
         decks = table.bench_copies(self.folder / "benches", rows, [STATES_DECK, RANGE_DECK])
-        runs = [(name, corner, None) for name, corner in self.plan.corners.items()]
-        runs += [(f"sample_{seed}", self.plan.corners["tt"], seed) for seed in self.plan.samples]
+        runs = {CORNERS: [(name, corner, None) for name, corner in self.plan.corners.items()],
+                SAMPLES: [(f"sample_{seed}", self.plan.corners["tt"], seed) for seed in self.plan.samples]}
         found = []
-        for where, corner, seed in runs:
-            for bench, deck in (("states", STATES_DECK), ("range", RANGE_DECK)):
-                post = POST if bench == "states" else f"{POST} range"
-                found.append(runner.Job(f"{self.name}_{bench}_{where}", decks / deck.name, netlist_path, corner, seed,
-                                        BENCH_FIGURES[bench], post))
+        for kind, places in runs.items():
+            benches = {row.figure.partition(".")[0] for row in self.plan.rows if row.held_over == kind}
+            for where, corner, seed in places:
+                for bench, deck in (("states", STATES_DECK), ("range", RANGE_DECK)):
+                    if bench not in benches:
+                        continue
+                    post = POST if bench == "states" else f"{POST} range"
+                    found.append((kind, runner.Job(f"{self.name}_{bench}_{where}", decks / deck.name, netlist_path,
+                                                   corner, seed, BENCH_FIGURES[bench], post)))
         return found
 
     def evaluate(self):
@@ -228,13 +251,21 @@ class Trial:
             gain, first = table.first_rows(curves)
             check = runner.run(table.check_job(first, wired, tt, self.folder, f"{self.name}_check"), root=runs)
             rows = table.corrected_rows(curves, gain, first, table.measured_gains(check, first))[0]
-            found = {AREA_FIGURE: area}
-            for result in (runner.run(job, root=runs) for job in self.jobs(wired, rows)):
+            jobs = self.jobs(wired, rows)
+            kinds = {job.name: kind for kind, job in jobs}
+            found = {AREA_FIGURE: area, CORNERS: {}, SAMPLES: {}}
+            for result in self.results([job for _, job in jobs], runs):
                 for name, value in result.figures.items():
-                    found.setdefault(name, []).append(value)
+                    found[kinds[result.job.name]].setdefault(name, []).append(value)
             return Outcome(area, worst(self.plan.rows, found), found)
         except IlisizeError as error:
             return Outcome(area, [UNMEASURED] * len(self.plan.rows), {}, str(error))
+
+
+    def results(self, jobs, root):
+        if self.workers == 1:
+            return [runner.run(job, root=root) for job in jobs]
+        return runner.run_all(jobs, workers=self.workers, root=root)
 
 
 def best(trials):
@@ -460,9 +491,9 @@ def write_best(name, plan, url=None, folder=FOLDER, out=SIZES):
         raise IlisizeError(f"study {name} has no feasible trial; no sizes were written")
     number, _ = chosen
     params = optuna.load_study(study_name=name, storage=storage(url, folder)).trials[number].params
-    recheck = dataclasses.replace(plan, samples=RECHECK_SAMPLES)
+    recheck = dataclasses.replace(plan, samples=RECHECK_SAMPLES, rows=plan.recheck_rows or plan.rows)
     outcome = Trial(f"{name}_{number}_recheck", params, recheck, folder / name / f"trial_{number}_recheck",
-                    sizes_module.load(SIZES)).evaluate()
+                    sizes_module.load(SIZES), workers=len(os.sched_getaffinity(0))).evaluate()
     if not outcome.feasible:
         failed = [row.name for row, value in zip(plan.rows, outcome.constraints) if value > 0]
         raise IlisizeError(f"trial {number} of study {name} misses {', '.join(failed) or outcome.reason} on "

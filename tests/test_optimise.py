@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ilisize import kit, optimise, sizes
+from ilisize import kit, optimise, sizes, table
 from ilisize.errors import IlisizeError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,17 +38,45 @@ def test_a_figure_just_past_its_limit_and_margin_is_infeasible(bound, limit, mar
 
 
 def test_the_worst_run_sets_each_constraint_in_either_order():
-    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0),
-            optimise.Row("control_range", "range.control_range_db", "min", 20, 0))
-    for phases, ranges in (([1.0, 7.0], [25.0, 19.0]), ([7.0, 1.0], [19.0, 25.0])):
-        found = {"phase_rms_deg": phases, "control_range_db": ranges}
-        assert optimise.worst(rows, found) == pytest.approx([1.0, 1.0])
+    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0, optimise.SAMPLES),
+            optimise.Row("control_range", "range.control_range_db", "min", 20, 0, optimise.SAMPLES),
+            optimise.Row("peak_gain", "states.peak_gain_db", "min", -3, 0))
+    for phases, ranges, peaks in (([1.0, 7.0], [25.0, 19.0], [-1.0, -4.0]), ([7.0, 1.0], [19.0, 25.0], [-4.0, -1.0])):
+        found = {optimise.SAMPLES: {"phase_rms_deg": phases, "control_range_db": ranges},
+                 optimise.CORNERS: {"peak_gain_db": peaks}}
+        assert optimise.worst(rows, found) == pytest.approx([1.0, 1.0, 1.0])
+
+
+def test_each_row_is_held_over_its_own_runs_alone():
+    # the sign-off holds phase_rms over the samples only and peak_gain over the corners only
+    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0, optimise.SAMPLES),
+            optimise.Row("peak_gain", "states.peak_gain_db", "min", -3, 0))
+    found = {optimise.SAMPLES: {"phase_rms_deg": [2.0], "peak_gain_db": [-9.0]},
+             optimise.CORNERS: {"phase_rms_deg": [9.0], "peak_gain_db": [1.0]}}
+    assert optimise.worst(rows, found) == pytest.approx([-4.0, -4.0])
+
+
+def test_rows_with_samples_in_the_limits_are_held_over_the_seeds():
+    rows = {row.name: row.held_over for row in optimise.read_rows({name: 0 for name in MEASURED}, "test", ROOT / kit.LIMITS)}
+    assert rows == {"phase_rms": optimise.SAMPLES, "gain_rms": optimise.SAMPLES, "control_range": optimise.SAMPLES,
+                    "peak_gain": optimise.CORNERS, "supply_current": optimise.CORNERS, "core_area": optimise.CORNERS}
 
 
 def test_a_figure_that_no_run_measured_fails():
-    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0),)
-    with pytest.raises(IlisizeError, match="no run measured states.phase_rms_deg"):
-        optimise.worst(rows, {})
+    rows = (optimise.Row("phase_rms", "states.phase_rms_deg", "max", 6, 0, optimise.SAMPLES),)
+    with pytest.raises(IlisizeError, match="no run over the samples measured states.phase_rms_deg"):
+        optimise.worst(rows, {optimise.CORNERS: {"phase_rms_deg": [1.0]}})
+
+
+def test_a_trial_runs_the_range_bench_at_the_seeds_alone(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    trial = optimise.Trial("jobs", {}, plan(samples=(3, 5)), tmp_path / "trial", sizes.load(ROOT / "sizes/vector_modulator.toml"))
+    jobs = trial.jobs(tmp_path / "wired.spice", table.read(ROOT / "cells/vector_modulator_states.csv"))
+    names = {job.name: kind for kind, job in jobs}
+    corners = kit.corners(ROOT / kit.LIMITS)
+    assert names == {**{f"jobs_states_{corner}": optimise.CORNERS for corner in corners},
+                     **{f"jobs_{bench}_sample_{seed}": optimise.SAMPLES for bench in ("states", "range") for seed in (3, 5)}}
+    assert {job.seed for kind, job in jobs if kind == optimise.SAMPLES} == {3, 5}
 
 
 # the best trial
@@ -128,6 +156,25 @@ def test_a_missing_bounds_file_fails(tmp_path):
         optimise.read_plan(tmp_path / "none.toml")
 
 
+@pytest.mark.parametrize("recheck, cause", [("peak_gain = 0.1", "no study row holds over samples"),
+                                             ("phase_rms = -0.1", "gives row phase_rms no margin of 0 or more"),
+                                             ("settle = 0.1", "names settle")])
+def test_a_bad_recheck_margin_fails(tmp_path, recheck, cause):
+    path = tmp_path / "bounds.toml"
+    path.write_text(BOUNDS.read_text().split("[recheck_margins]")[0] + f"[recheck_margins]\n{recheck}\n")
+    with pytest.raises(IlisizeError, match=cause):
+        optimise.read_plan(path, ROOT / kit.LIMITS)
+
+
+def test_the_recheck_holds_its_own_margins_on_the_rows_over_samples():
+    found = optimise.read_plan(BOUNDS, ROOT / kit.LIMITS)
+    margins = tomllib.loads(BOUNDS.read_text())
+    for study, recheck in zip(found.rows, found.recheck_rows):
+        assert study.name == recheck.name
+        expected = margins["recheck_margins"].get(study.name, margins["margins"][study.name])
+        assert recheck.margin == expected
+
+
 def test_a_margin_is_needed_for_every_measured_row(tmp_path):
     with pytest.raises(IlisizeError, match="gives row gain_rms no margin"):
         optimise.read_rows({"phase_rms": 0.5}, "test", ROOT / kit.LIMITS)
@@ -196,7 +243,7 @@ def test_two_workers_hold_the_total_and_never_repeat_a_trial(tmp_path):
 def test_short_study_runs_real_trials(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     corners = kit.corners(ROOT / kit.LIMITS)
-    short = plan(corners={"tt": corners["tt"]})
+    short = plan(samples=(1,), corners={"tt": corners["tt"]})
     done = optimise.run_study("short", 2, short, "tpe", 0, None, tmp_path, workers=2, progress=False)
     assert done == 2
     found = optimise.outcomes("short", None, tmp_path)
@@ -209,7 +256,23 @@ def test_short_study_runs_real_trials(tmp_path, monkeypatch):
             assert result.area is None or result.area > 1000
         else:
             assert result.area > 1000
-            assert set(result.figures) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma", "control_range_db"}
+            assert set(result.figures[optimise.CORNERS]) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma"}
+            assert set(result.figures[optimise.SAMPLES]) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma",
+                                                             "control_range_db"}
+
+
+def test_a_trial_of_the_committed_sizes_measures_every_row(tmp_path, monkeypatch):
+    # the short study's trials may all stop in the layout generator, so one trial of the committed sizes runs here
+    monkeypatch.chdir(ROOT)
+    corners = kit.corners(ROOT / kit.LIMITS)
+    found = optimise.Trial("committed", {}, plan(samples=(1,), corners={"tt": corners["tt"]}), tmp_path / "trial",
+                           sizes.load(ROOT / "sizes/vector_modulator.toml")).evaluate()
+    assert found.reason == ""
+    assert found.area == pytest.approx(optimise.layout.floorplan(sizes.load(ROOT / "sizes/vector_modulator.toml"))["area"])
+    assert len(found.constraints) == len(MEASURED)
+    assert set(found.figures[optimise.SAMPLES]) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma",
+                                                    "control_range_db"}
+    assert found.figures[optimise.CORNERS]["peak_gain_db"][0] > 0
 
 
 def test_an_rdb_storage_keeps_heartbeats(tmp_path):
