@@ -104,7 +104,7 @@ Equations
 
 **Load.** The output at the largest state stays dV above the conducting quad's base, so R_L = (VBE_f - dV) / (c45 I_u). dV is the rise of the quad's base up to 125 C, -dVBE/dT x 98 K with dVBE/dT = (VBE - EA) / T - XIS k/q = -1.14 mV/K from the card, and 50 mV to spare, 0.16 V in all. R_L is 137.9 Ohm. Its width carries c45 I_u at the greatest rise at the 1.2 mA/um of rppd (SG13G2 Process Specification, section 2.8), rounded up to 0.5 um, 4.5 um.
 
-**Bias.** VB sits at the input pair's collectors at full scale, VDD - VBE_f - VBE_quad, so the DAC keeps all the voltage below the input bases. The divider's Thevenin resistance is the 20 mV of sag over the base current of both pairs at c45, and its current (VDD - VB) VB / (VDD R_th) is 0.33 mA. The base resistors are 50 Ohm / (10^(0.2/20) - 1) = 2.15 kOhm or more.
+**Bias.** VB sits at the input pair's collectors at full scale, VDD - VBE_f - VBE_quad, so the DAC keeps all the voltage below the input bases. The divider's Thevenin resistance is the 20 mV of sag over the base current of both pairs at c45, and its current (VDD - VB) VB / (VDD R_th) is 0.33 mA. The divider draws no more than 0.97 of the 0.4 mA that the router lands with one via and a wire one track wide, over the layout's margin of 1.1 and the rise of its current at the lowest rppd sheet resistance, which is 0.317 mA at tt. Its VDD branch then needs no path three tracks wide into the bias block, which the router failed to find for 19 of the first 25 trials of a study of sizes with a 0.33 mA divider. The sag is then 21 mV. The base resistors are 50 Ohm / (10^(0.2/20) - 1) = 2.15 kOhm or more.
 
 **Reference and sign driver.** R_ref = (VDD - VGS) / (4 x 25 uA/um x W_u), 13.7 kOhm. The sign-driver load is 0.4 V over the sign tail's two units, 4.0 kOhm.
 

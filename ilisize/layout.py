@@ -115,6 +115,13 @@ def tech_lef_statements():
     return path, statements
 
 
+def thin_current():
+    """The most current in mA that one Via2, one Via3 and a least-width Metal3 or Metal4 wire carry, below which the
+    router lands a pin with one via and draws its branch one track wide."""
+    limits = current_limits()
+    return min(WIRE * min(limits[METAL3], limits[METAL4]), limits[VIA3], limits[VIA2])
+
+
 @functools.cache
 def current_limits():
     """The kit's DC current limits: mA per um of width on a metal, mA per cut on a via.
@@ -1528,7 +1535,7 @@ class Router:
         limits = current_limits()
         self.density = min(limits[METAL3], limits[METAL4])
         self.via_limit = limits[VIA3]
-        self.thin = min(WIRE * self.density, self.via_limit, limits[VIA2])
+        self.thin = thin_current()
 
     def position(self, i, j):
         return (snap(self.x0 + i * PITCH), snap(self.y0 + j * PITCH))

@@ -85,6 +85,8 @@ HOT_C = 125
 FOLLOWER_RATIO = 10
 LOGIC_THRESHOLD_V = 0.9
 BIAS_SAG_V = 0.02
+# share of the router's thin limit that the divider may use, so that the rounding of its lengths stays under it
+THIN_SHARE = 0.97
 SOURCE_OHM = 50.0
 BASE_LOSS_DB = 0.2
 SUPPLY_DECOUPLING_OHM = 1.0
@@ -841,6 +843,15 @@ def _size(table, limits, bits, unit_width, density):
     return Sizing(sizes, figures, checks, {"full": found_full, "low": found_low})
 
 
+def thin_divider_current():
+    """The most current at tt that the divider may draw so that its branch of VDD stays within the router's thin limit
+    at the lowest rppd sheet resistance, with the layout's margin. A wider branch needs a path three tracks wide into
+    the bias block, which the router could not find in most sizes of the first optimiser study."""
+    from . import layout
+    rise = hand.RPPD_SHEET["typ"] / min(hand.RPPD_SHEET.values())
+    return THIN_SHARE * layout.thin_current() * 1e-3 / (layout.MARGIN * rise)
+
+
 def current_rise(corner, typical):
     """How much more every current from the reference carries at a corner than at typical: the reference resistor,
     the diode's gate voltage and the unit's mirror ratio."""
@@ -887,7 +898,7 @@ def _trial(table, corners, bits, unit_width, density, vdd, unit):
     pair_vbe = table.figure("vbe_v", "tt", pair_nx, quad_vbe, pair_current)
     base_current = 2 * diagonal_code(bits) * unit_current_tt / current_gain(pair_vbe)
     thevenin = BIAS_SAG_V / base_current
-    divider_current = (vdd - collector) * collector / (vdd * thevenin)
+    divider_current = min((vdd - collector) * collector / (vdd * thevenin), thin_divider_current())
     divider = {}
     for name, resistance in (("top", (vdd - collector) / divider_current),
                              ("middle", (collector - LOGIC_THRESHOLD_V) / divider_current),

@@ -452,3 +452,13 @@ def test_summary_gives_the_least_margin_of_each_check_in_both_orders(values, fir
     lines = size.summary(size.Sizing(found.sizes, found.figures, checks, found.spreads)).splitlines()
     assert [line for line in lines if line.startswith("least margin")] == [
         "least margin: row at corner 1.5: 1.5 V, limit at most 2 V ()"]
+
+
+def test_divider_current_that_the_router_lands_with_one_via():
+    # 0.97 of the 0.4 mA of one via, over the layout's 1.1 and the rise of 260 / 234 at the lowest sheet resistance
+    assert size.thin_divider_current() == pytest.approx(0.97 * 0.4e-3 / (1.1 * 260 / 234), rel=1e-9)
+
+
+def test_committed_divider_stays_within_the_thin_limit():
+    from ilisize import layout
+    assert layout.currents(sizes_module.load(COMMITTED)).divider <= layout.thin_current()
