@@ -1516,13 +1516,21 @@ class Router:
     VIA_COST = 4
 
     def __init__(self, outline, margin=1.0):
-        # a column on x = 0 makes the grid its own mirror image, so the Q half can copy the I half
-        half = int((min(-outline[0], outline[2]) - margin) // PITCH)
+        # A column on x = 0 makes the grid its own mirror image, so the Q half can copy the I half. The grid spans the
+        # wider half on both sides, and the columns past the narrower half are blocked, so that pins at the edge of
+        # the wider half still hold nodes when the two DACs differ.
+        half = int((max(-outline[0], outline[2]) - margin) // PITCH)
         self.x0 = snap(-half * PITCH)
         self.y0 = snap(outline[1] + margin)
         self.columns = 2 * half + 1
         self.rows = int((outline[3] - margin - self.y0) // PITCH) + 1
         self.owner = numpy.full((2, self.columns, self.rows), -1, dtype=numpy.int32)
+        inside = [column for column in range(self.columns)
+                  if outline[0] + margin - 1e-9 <= self.x0 + column * PITCH <= outline[2] - margin + 1e-9]
+        self.edges = (inside[0], inside[-1])
+        for column in range(self.columns):
+            if column not in inside:
+                self.owner[:, column, :] = -2
         self.nets = []
         self.routes = {}
         self.vias = {}
@@ -2171,7 +2179,7 @@ def place_ports(design, router, pins):
         mean_i = sum(node[1] for node in centres) / len(centres)
         mean_j = sum(node[2] for node in centres) / len(centres)
         if side in ("left", "right"):
-            i = 1 if side == "left" else router.columns - 2
+            i = router.edges[0] + 1 if side == "left" else router.edges[1] - 1
             candidates = [(0, i, j) for j in range(1, router.rows - 1)]
             candidates.sort(key=lambda node: abs(node[2] - mean_j))
         else:

@@ -282,6 +282,22 @@ def test_reference_length_draws_on_the_grid(tmp_path, length):
     assert off_grid_corners(top) == []
 
 
+# With an I DAC of 1.0 um units against 2.0 um in the Q one, the sizes of the planted fault tail_shrunk, the router's
+# grid once spanned only the narrower half on both sides, so the Q pull-down at the wider edge held no node.
+def test_dacs_of_unequal_units_build_with_their_ports_inside_the_outline(tmp_path):
+    table = sizes.load(SIZES)
+    table["dac"]["unit_width"]["i"] = 1.0
+    path = tmp_path / "sizes.toml"
+    path.write_text(sizes.text(table, ["# unequal DAC units"]))
+    gds = tmp_path / f"{CELL}.gds"
+    layout.write(path, gds)
+    top = next(cell for cell in gdstk.read_gds(str(gds)).cells if cell.name == CELL)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    labels = {label.text: label.origin for label in top.labels}
+    assert {"INIP", "ININ", "INQP", "INQN"} <= set(labels)
+    assert all(x0 < x < x1 and y0 < y < y1 for x, y in labels.values())
+
+
 def test_a_klayout_run_keeps_its_temporary_files_to_itself(tmp_path, monkeypatch):
     # The kit's PCell library writes each module with #ifdef blocks, ptap1_code among them, preprocessed to a fixed
     # name in the temporary folder and deletes it after the import, so two klayout runs at once once failed with
