@@ -372,6 +372,8 @@ Layout
 
 Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.25 mA at two units, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.25 um, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
 
+The nets are routed on a grid of Metal3 and Metal4 tracks at a pitch of 0.65 um, with a column on x = 0, so that each Q net copies the mirror image of its I net. A pin whose current is at most 0.4 mA, the limit of one Via2, one Via3 and a wire of one track, lands with one via, and a heavier pin needs a path three tracks wide. The grid spans the wider half of the cell on both sides, and its columns past the narrower half are blocked. It once spanned the narrower half, so with an I DAC of 1 um units, the sizes of the planted fault tail_shrunk, the pull-down at the edge of the wider Q half held no node and the layout failed. The committed sizes draw the same GDS either way, shape for shape.
+
 Benches
 -------
 
