@@ -610,43 +610,66 @@ Optimiser
 
 ``ilisize optimise run`` searches the sizes of least floorplan area under the rows of the specification that the states and range benches measure, phase_rms, gain_rms, peak_gain, control_range and supply_current, and core_area. Its variables and their bounds stand in sizes/vector_modulator_bounds.toml, with the study's seed, the mismatch seeds of every trial and a margin for each row. Every other size stays as committed. One variable, dac.unit_width, sets the unit of both DACs.
 
-A trial writes its sizes into its own folder under build/optimise, takes its area from the layout generator's floorplan, and draws the layout once for the wiring estimate of the table step. It then builds its own state table at tt with the code of ``ilisize table``, the VGA sweep, the search, the check on all 256 states and the one correction, and runs the states and range benches with that table on the wired schematic at the five corners and at each mismatch seed at tt. Each row is held to its limit less its margin at the worst of all those runs. A trial that the generator can't route, or whose simulation fails, keeps its floorplan area with every constraint at 1000 and its reason. Sizes that the generator can't plan at all have no area, and the trial fails with its reason.
+A trial writes its sizes into its own folder under build/optimise, takes its area from the layout generator's floorplan, and draws the layout once for the wiring estimate of the table step. It then builds its own state table at tt with the code of ``ilisize table``, the VGA sweep, the choice, the check on all 256 states and the one correction. With that table it runs the states bench on the wired schematic at the five corners, and the states and range benches at each of its eight mismatch seeds at tt. The sign-off holds phase_rms, gain_rms and control_range, the rows that the specification gives 30 samples, over those samples at tt alone, and every other row over the corners. A trial holds each row in the same way, at the worst of its seeds or of its corners, to the row's limit less its margin. A trial that the generator can't route, or whose simulation fails, keeps its floorplan area with every constraint at 1000 and its reason. Sizes that the generator can't plan at all have no area, and the trial fails with its reason.
 
 The study runs in optuna. Each worker process runs as many trials at once as it has cores, each trial one ngspice job at a time on the project's runner, and only one trial at a time draws geometry, because new PCells go into one cache. A progress bar counts the trials. The study lives in a journal file under build/optimise unless ``--storage`` names another optuna storage, and an RDB storage keeps a heartbeat of every running trial, so that a trial of a worker that died is marked failed. Each worker seeds its sampler with the study's seed plus its index. A trial is proposed and counted under a file lock beside the journal, so the workers on one machine stop at the set count of trials between them, and a proposal that repeats the sizes of a trial already held is dropped before it runs. Workers on several machines share no such lock, and their study can overrun by one trial a worker, and is not reproducible from its seed. ``ilisize optimise report`` gives the trials to the first feasible design and the least feasible area after 25, 50, 100 and 200 trials and plots the convergence, and ``ilisize optimise write`` checks the best feasible trial again on 30 mismatch samples and writes its sizes.
 
-The margins come from the committed sizes, run once as a trial with the code of commit a1b2817 (``ilisize.optimise.Trial`` with no variable changed, at the five corners and seeds 1 to 4, 97 s on one core) and once through the sign-off of commit f6a804b on four cores, extracted and with 30 samples. Each margin is the amount by which the sign-off read the row worse than the trial, and 0 where the trial read it worse. The trial takes its worst over the corners as well as the samples, and its control range of 21.21 dB came from a corner, while the sign-off holds that row on the samples only.
+The margins come from the sizes of commit 3b20ed3. They ran once as a trial with the optimiser of commit 86763b6 at the five corners and seeds 1 to 8 (80 s on one core), once as the same trial with seeds 1 to 30 on the schematic, and once through the sign-off of commit 3b20ed3, extracted, on all 8 cores. A mismatch seed draws other values on the extracted netlist than on the schematic, because the devices are numbered apart, so only the worst of each set of runs compares. Each margin of the study is the amount by which the worse of the two 30-sample readings, schematic or sign-off, lies past the trial, and 0 where the trial read worse. The rows held over the corners compare the corners of the trial with those of the sign-off. ``ilisize optimise write`` checks the chosen trial on 30 samples, so its own margins, in the section recheck_margins of the bounds file, are only what the sign-off read worse than 30 samples on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - row
+     - held over
      - trial
+     - 30 samples, schematic
      - sign-off
-     - margin
+     - margin of the study
+     - margin of the check
    * - phase_rms
-     - 1.345 deg
-     - 2.843 deg
-     - 1.5 deg
+     - samples
+     - 2.145 deg
+     - 2.323 deg
+     - 2.391 deg
+     - 0.25 deg
+     - 0.07 deg
    * - gain_rms
-     - 0.163 dB
-     - 0.386 dB
-     - 0.23 dB
-   * - peak_gain
-     - 1.826 dB
-     - 1.176 dB
-     - 0.65 dB
-   * - control_range
-     - 21.21 dB
-     - 23.01 dB
+     - samples
+     - 0.164 dB
+     - 0.532 dB
+     - 0.407 dB
+     - 0.37 dB
      - 0
+   * - control_range
+     - samples
+     - 29.39 dB
+     - 25.99 dB
+     - 31.44 dB
+     - 3.4 dB
+     - 0
+   * - peak_gain
+     - corners
+     - 1.948 dB
+     - 
+     - 1.161 dB
+     - 0.79 dB
+     - 0.79 dB
    * - supply_current
-     - 10.18 mA
-     - 9.86 mA
+     - corners
+     - 10.08 mA
+     - 
+     - 9.68 mA
+     - 0
      - 0
    * - core_area
-     - 15967 um2
-     - 15967 um2
+     - 
+     - 16196 um2
+     - 
+     - 16196 um2
      - 0
+     - 0
+
+The first studies below took their margins from the sign-off of commit f6a804b and held every row over the corners and four seeds, and their control range came from a corner.
 
 ``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. The first studies ran 100 trials each with the code of commit c9eac8a, as ``make optimise OPTIMISE_TRIALS=100``, on all 8 cores of the machine with nothing else running. Both samplers drew the same first ten trials, because TPE starts from random trials of the same seed. A trial that the generator could not build counts as one of the 100. doc/optimise_convergence.png, made by ``ilisize optimise report`` after both studies, plots the least feasible area against the trial.
 

@@ -9,7 +9,7 @@ import threading
 import tomllib
 from pathlib import Path
 
-from . import CELL, kit, layout, netlist, runner, sizes as sizes_module, table, wiring
+from . import CELL, hand, kit, layout, netlist, runner, sizes as sizes_module, soa, table, wiring
 from .errors import IlisizeError
 
 BOUNDS = Path(f"sizes/{CELL}_bounds.toml")
@@ -28,6 +28,8 @@ UNMEASURED = 1e3
 # The sign-off holds a row with mismatch samples over those samples at tt alone, and every other row over the corners,
 # so a trial holds each row over its own seeds or over the corners in the same way.
 SAMPLES, CORNERS = "samples", "corners"
+# the constraint of the current an emitter, which no row of the limits names
+EMITTER = "emitter_current"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -241,7 +243,7 @@ class Trial:
             try:
                 wiring.write(sizes_path, wired)
             except IlisizeError as error:
-                return Outcome(area, [UNMEASURED] * len(self.plan.rows), {}, f"wiring: {error}")
+                return Outcome(area, [UNMEASURED] * (len(self.plan.rows) + 1), {}, f"wiring: {error}")
         runs = self.folder / "runs"
         try:
             netlist.write(sizes_path, self.folder / f"{CELL}.spice")
@@ -251,21 +253,39 @@ class Trial:
             gain, first = table.first_rows(curves)
             check = runner.run(table.check_job(first, wired, tt, self.folder, f"{self.name}_check"), root=runs)
             rows = table.corrected_rows(curves, gain, first, table.measured_gains(check, first))[0]
+            emitter = emitter_violation(sizes)
             jobs = self.jobs(wired, rows)
             kinds = {job.name: kind for kind, job in jobs}
             found = {AREA_FIGURE: area, CORNERS: {}, SAMPLES: {}}
             for result in self.results([job for _, job in jobs], runs):
                 for name, value in result.figures.items():
                     found[kinds[result.job.name]].setdefault(name, []).append(value)
-            return Outcome(area, worst(self.plan.rows, found), found)
+            return Outcome(area, worst(self.plan.rows, found) + [emitter], found)
         except IlisizeError as error:
-            return Outcome(area, [UNMEASURED] * len(self.plan.rows), {}, str(error))
+            return Outcome(area, [UNMEASURED] * (len(self.plan.rows) + 1), {}, str(error))
 
 
     def results(self, jobs, root):
         if self.workers == 1:
             return [runner.run(job, root=root) for job in jobs]
         return runner.run_all(jobs, workers=self.workers, root=root)
+
+
+def emitter_current(sizes):
+    """The greatest current in A an emitter of the input pairs and quads at full scale, by the hand calculation at the
+    lowest rppd sheet resistance. It read 1.76 mA for the quads of commit 3b20ed3, where the sign-off's
+    safe-operating-area run read 1.72 mA at hbt_bcs_res_bcs."""
+    found = []
+    for path in ("i", "q"):
+        half_tail = (2 ** sizes["dac"]["bits"] - 1) * hand.unit_current(sizes, "bcs", path) / 2
+        found += [half_tail / sizes["input_pair"]["nx"], half_tail / sizes["quad"]["nx"]]
+    return max(found)
+
+
+def emitter_violation(sizes):
+    """How far in mA the emitter current lies past the rating of the safe-operating-area check; at most 0 where it holds.
+    The study's benches never reach it, so every trial holds it from the hand calculation."""
+    return 1e3 * (emitter_current(sizes) - soa.RATINGS["ic_per_emitter"].limit)
 
 
 def best(trials):
@@ -291,6 +311,10 @@ def storage(url, folder=FOLDER):
     if url.startswith(("sqlite", "postgresql", "mysql")):
         return optuna.storages.RDBStorage(url, heartbeat_interval=60, grace_period=180)
     return url
+
+
+def constraint_names(plan):
+    return [row.name for row in plan.rows] + [EMITTER]
 
 
 def constraints(frozen):
@@ -388,8 +412,8 @@ def run_study(name, total, plan, sampler_kind="tpe", worker=0, url=None, folder=
                 study.tell(trial, state=optuna.trial.TrialState.FAIL)
                 return True
             trial.set_user_attr("constraints", outcome.constraints)
-            for row, value in zip(plan.rows, outcome.constraints):
-                trial.set_constraint(row.name, value)
+            for constraint, value in zip(constraint_names(plan), outcome.constraints):
+                trial.set_constraint(constraint, value)
             trial.set_user_attr("reason", outcome.reason)
             trial.set_user_attr("figures", {key: value for key, value in outcome.figures.items() if key != AREA_FIGURE})
             study.tell(trial, outcome.area)
@@ -486,19 +510,24 @@ RECHECK_SAMPLES = tuple(range(1, 31))
 def write_best(name, plan, url=None, folder=FOLDER, out=SIZES):
     """Checks the study's best feasible trial again on 30 mismatch samples, and writes its sizes if it holds."""
     import optuna
-    chosen = best(outcomes(name, url, folder))
+    trials = optuna.load_study(study_name=name, storage=storage(url, folder)).trials
+    base = sizes_module.load(SIZES)
+    # a study run before the emitter constraint holds it only here, from each trial's sizes
+    held = [(number, outcome) for number, outcome in outcomes(name, url, folder)
+            if emitter_violation(sizes_of(trials[number].params, base)) <= 0]
+    chosen = best(held)
     if chosen is None:
         raise IlisizeError(f"study {name} has no feasible trial; no sizes were written")
     number, _ = chosen
-    params = optuna.load_study(study_name=name, storage=storage(url, folder)).trials[number].params
+    params = trials[number].params
     recheck = dataclasses.replace(plan, samples=RECHECK_SAMPLES, rows=plan.recheck_rows or plan.rows)
     outcome = Trial(f"{name}_{number}_recheck", params, recheck, folder / name / f"trial_{number}_recheck",
                     sizes_module.load(SIZES), workers=len(os.sched_getaffinity(0))).evaluate()
     if not outcome.feasible:
-        failed = [row.name for row, value in zip(plan.rows, outcome.constraints) if value > 0]
+        failed = [name for name, value in zip(constraint_names(plan), outcome.constraints) if value > 0]
         raise IlisizeError(f"trial {number} of study {name} misses {', '.join(failed) or outcome.reason} on "
                            f"{len(RECHECK_SAMPLES)} mismatch samples; no sizes were written")
-    sizes = sizes_of(params, sizes_module.load(SIZES))
+    sizes = sizes_of(params, base)
     header = [f"# generated by ilisize optimise write from trial {number} of study {name}, checked again on "
               f"{len(RECHECK_SAMPLES)} mismatch samples (design document, section Optimiser).",
               "# Lengths and widths are in micrometres."]

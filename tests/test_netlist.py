@@ -24,7 +24,8 @@ def test_binary_dac_widths():
     design = circuit.build(sizes.load("sizes/vector_modulator.toml"))
     sources = {device.name: device for device in design.devices if device.name.startswith("mi_source_")}
     widths = [sources[f"mi_source_{bit}"].parameters["w"] for bit in range(7)]
-    assert widths == [2.0 * 2**bit for bit in range(7)]
+    unit = sizes.load("sizes/vector_modulator.toml")["dac"]["unit_width"]["i"]
+    assert widths == [pytest.approx(unit * 2**bit) for bit in range(7)]
     assert [sources[f"mi_source_{bit}"].parameters["ng"] for bit in range(7)] == [2**bit for bit in range(7)]
     switches = {device.name: device for device in design.devices if device.name.startswith("mi_switch_")}
     # switch fingers of two units
@@ -54,15 +55,20 @@ def test_no_ideal_element():
     assert {device.model for device in design.devices} <= {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_hv_nmos"}
 
 
+def first_line(key, line):
+    """A change of the sizes text that puts line in place of the first line that sets key."""
+    return lambda text: re.sub(rf"^{key} = .*$", line.replace("\\", "\\\\"), text, count=1, flags=re.M)
+
+
 @pytest.mark.parametrize("change, cause", [
-    (lambda text: text.replace("nx = 4", "nx = four"), "not valid TOML"),
+    (first_line("nx", "nx = four"), "not valid TOML"),
     (lambda text: text.replace("[bias]", "[biases]"), "[bias] is missing"),
-    (lambda text: text.replace("i = 2.0", ""), "dac.unit_width.i is missing"),
-    (lambda text: text.replace("i = 2.0", "i = -2.0"), "must be positive"),
-    (lambda text: text.replace("q = 2.0", "q = 2.0\nx = 1.0"), "dac.unit_width.x is not a size"),
+    (first_line("i", ""), "dac.unit_width.i is missing"),
+    (first_line("i", "i = -2.0"), "must be positive"),
+    (first_line("q", "q = 2.0\nx = 1.0"), "dac.unit_width.x is not a size"),
     (lambda text: text.replace("bits = 7", "bits = 7.5"), "not a whole number"),
     (lambda text: text.replace("segment_units = 2", "segment_units = 6"), "not a power of 2"),
-    (lambda text: text.replace("nx = 4", "nx = 12"), "outside the 1 to 10 emitters"),
+    (first_line("nx", "nx = 12"), "outside the 1 to 10 emitters"),
     (lambda text: text + "\n[mystery]\nsize = 1\n", "[mystery] is not one"),
     (lambda text: "", "[input_pair] is missing"),
 ])

@@ -269,7 +269,8 @@ def test_a_trial_of_the_committed_sizes_measures_every_row(tmp_path, monkeypatch
                            sizes.load(ROOT / "sizes/vector_modulator.toml")).evaluate()
     assert found.reason == ""
     assert found.area == pytest.approx(optimise.layout.floorplan(sizes.load(ROOT / "sizes/vector_modulator.toml"))["area"])
-    assert len(found.constraints) == len(MEASURED)
+    assert len(found.constraints) == len(MEASURED) + 1
+    assert found.constraints[-1] == pytest.approx(optimise.emitter_violation(sizes.load(ROOT / "sizes/vector_modulator.toml")))
     assert set(found.figures[optimise.SAMPLES]) == {"phase_rms_deg", "gain_rms_db", "peak_gain_db", "supply_ma",
                                                     "control_range_db"}
     assert found.figures[optimise.CORNERS]["peak_gain_db"][0] > 0

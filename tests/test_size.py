@@ -144,9 +144,12 @@ def test_predicted_spread_against_30_samples(first, samples, code, prefix):
         assert 1 / SPREAD_RATIO < value / sampled < SPREAD_RATIO, f"{prefix} {unit}: predicted {value:.4g}, sampled {sampled:.4g}"
 
 
-def test_supply_and_stack_against_the_stack_bench(committed_netlist, table, limits):
-    design = sizes_module.load(COMMITTED)
-    job = runner.Job("stack_tt", ROOT / "benches/stack.sp", committed_netlist, limits.corners["tt"], figures=("supply_ma",))
+def test_supply_and_stack_against_the_stack_bench(first, table, limits):
+    # the supply and stack equations of the first sizing, on the sizes that it writes
+    found, folder = first
+    design = found.sizes
+    job = runner.Job("stack_tt", ROOT / "benches/stack.sp", folder / "vector_modulator.spice", limits.corners["tt"],
+                     figures=("supply_ma",))
     simulated = runner.run(job, root=ROOT / "build/tests/test_size/runs").figures
     typical = limits.corners["tt"]
     assert size.supply_current(design, typical, 90) * 1e3 == pytest.approx(simulated["supply_ma"], rel=0.03)
@@ -197,12 +200,13 @@ def test_network_output_pole_at_60_ghz():
     assert math.degrees(cmath.phase(gain)) == pytest.approx(180 - math.degrees(math.atan(2 * math.pi * 60e9 * 1.75e-12)))
 
 
-def test_vga_at_low_frequency_against_the_closed_form(table, limits):
-    design = sizes_module.load(COMMITTED)
+def test_vga_at_low_frequency_against_the_closed_form(first, table, limits):
+    design = first[0].sizes
     typical = limits.corners["tt"]
     levels = size.stack(design, table, "tt", typical, 127, 0)
     current = size.unit_current(design, typical) * 127 / 2
-    device = size.conducting(table, "tt", "typ", 4, levels["collector_i_v"] - levels["tail_i_v"], current, 1.6)
+    device = size.conducting(table, "tt", "typ", design["input_pair"]["nx"], levels["collector_i_v"] - levels["tail_i_v"],
+                             current, 1.6)
     load = size.hand.rppd_ohm(design["load"]["width"], design["load"]["length"])
     expected = size.low_frequency_transconductance(device.gm, device.re, device.rb, device.beta) * load * 50 / (load + 50)
     gain = size.vga_gain(design, table, "tt", typical, 127, frequency=1e6)
@@ -234,7 +238,8 @@ def test_quantisation_against_rounding():
 def test_dac_spread_of_one_bit_is_its_instance():
     design = sizes_module.load(COMMITTED)
     unit = size.DAC_UNIT["tt"]
-    assert size.dac_spread(design, 8) == pytest.approx(size.mos_spread(16.0, 0.5, unit))
+    width, length = design["dac"]["unit_width"]["i"], design["dac"]["unit_length"]
+    assert size.dac_spread(design, 8) == pytest.approx(size.mos_spread(8 * width, length, unit))
     # a 1 um2 unit: 6.75 V^-1 x 3.9 mV, 0.5%, 0.2% of width and 0.444 x 0.4% of length
     assert size.mos_spread(2.0, 0.5, unit) == pytest.approx(math.sqrt((unit.gm_over_id * 3.9e-3) ** 2 / 1 + 0.005**2 / 1
                                                                       + (4e-3 / 2) ** 2 + (0.444 * 2e-3 / 0.5) ** 2))

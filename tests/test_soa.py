@@ -312,6 +312,7 @@ def hand_stack():
     levels = hand.stack(design, code=90)
     # each input device carries half of its tail, and the conducting quad above it all of that
     levels["collector_a"] = hand.unit_current(design) * 90 / 2
+    levels["quad_nx"], levels["pair_nx"] = design["quad"]["nx"], design["input_pair"]["nx"]
     return levels
 
 
@@ -322,7 +323,7 @@ def test_conducting_quad_against_the_hand_calculation(stack, hand_stack, device)
     assert figures["vce"] == pytest.approx(hand_stack["output_v"] - hand_stack["collector_v"], abs=0.07)
     assert figures["vcb"] == pytest.approx(hand_stack["output_v"] - hand_stack["sign_high_v"], abs=0.07)
     assert figures["veb"] == pytest.approx(hand_stack["collector_v"] - hand_stack["sign_high_v"], abs=0.07)
-    assert figures["ic_per_emitter"] == pytest.approx(hand_stack["collector_a"] / 2, rel=0.1)
+    assert figures["ic_per_emitter"] == pytest.approx(hand_stack["collector_a"] / hand_stack["quad_nx"], rel=0.1)
 
 
 @pytest.mark.parametrize("device", ["xqi_pair_p", "xqi_pair_n", "xqq_pair_p", "xqq_pair_n"])
@@ -330,7 +331,7 @@ def test_input_pair_against_the_hand_calculation(stack, hand_stack, device):
     figures = stack[device]
     assert figures["vce"] == pytest.approx(hand_stack["collector_v"] - hand_stack["tail_v"], abs=0.07)
     assert figures["veb"] == pytest.approx(hand_stack["tail_v"] - hand_stack["bias_v"], abs=0.07)
-    assert figures["ic_per_emitter"] == pytest.approx(hand_stack["collector_a"] / 4, rel=0.1)
+    assert figures["ic_per_emitter"] == pytest.approx(hand_stack["collector_a"] / hand_stack["pair_nx"], rel=0.1)
 
 
 def test_lv_mos_terminals_against_the_hand_calculation(stack, hand_stack):
@@ -346,9 +347,11 @@ def test_lv_mos_terminals_against_the_hand_calculation(stack, hand_stack):
     assert stack["xmi_switch_5"]["vgb"] == pytest.approx(0, abs=1e-6)
 
 
-def test_quad_with_its_drive_low_carries_nothing(stack):
-    assert stack["xqi_quad_2"]["ic_per_emitter"] < 1e-6
-    assert stack["xqi_quad_2"]["veb"] == pytest.approx(stack["xqi_quad_1"]["veb"] + 0.38, abs=0.05)
+def test_quad_with_its_drive_low_carries_nothing(stack, hand_stack):
+    # the sign swing keeps the off device under 1e-3 of the one beside it at 27 C
+    assert stack["xqi_quad_2"]["ic_per_emitter"] < 1e-3 * stack["xqi_quad_1"]["ic_per_emitter"]
+    swing = hand_stack["sign_high_v"] - hand_stack["sign_low_v"]
+    assert stack["xqi_quad_2"]["veb"] == pytest.approx(stack["xqi_quad_1"]["veb"] + swing, abs=0.05)
 
 
 @pytest.mark.parametrize("corner_temp", [27, -40])
