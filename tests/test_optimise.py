@@ -281,3 +281,54 @@ def test_an_rdb_storage_keeps_heartbeats(tmp_path):
     assert store.get_heartbeat_interval() == 60
     journal = optimise.storage(None, tmp_path / "journal")
     assert not hasattr(journal, "record_heartbeat")
+
+
+# the emitter current
+
+def test_emitter_current_by_hand():
+    # 127 units of (3.3 V - 0.57 V) / R_ref(bcs) x 2.4 / 8 each, half of the tail through the one-emitter quad
+    design = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    unit = optimise.hand.unit_current(design, "bcs", "i")
+    assert unit == pytest.approx((3.3 - optimise.hand.REFERENCE_GATE_V) / optimise.hand.rppd_ohm(1.0, 76.3, "bcs") * 2.4 / 8)
+    assert optimise.emitter_current(design) == pytest.approx(127 * unit / 2 / design["quad"]["nx"])
+
+
+@pytest.mark.parametrize("scale, holds", [(0.999, True), (1.001, False)])
+def test_an_emitter_current_just_past_its_rating_is_infeasible(scale, holds):
+    # the unit width that puts the quad's emitter at the 3 mA rating, and a tenth of a percent either side
+    design = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    width = design["dac"]["unit_width"]["i"] * 3e-3 / optimise.emitter_current(design) * scale
+    design["dac"]["unit_width"] = {"i": width, "q": width}
+    assert (optimise.emitter_violation(design) <= 0) == holds
+
+
+def test_the_greater_emitter_current_of_the_two_paths_in_either_order():
+    design = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    for widths in ({"i": 1.0, "q": 2.0}, {"i": 2.0, "q": 1.0}):
+        design["dac"]["unit_width"] = widths
+        expected = 127 * optimise.hand.unit_current(design, "bcs", "i" if widths["i"] > 1 else "q") / 2 / design["quad"]["nx"]
+        assert optimise.emitter_current(design) == pytest.approx(expected)
+
+
+def test_the_chosen_trial_meets_the_emitter_rating_even_from_an_older_study(tmp_path, monkeypatch):
+    # trial 1 is smaller but its one-emitter quads carry 3.9 mA, so write_best takes trial 0
+    import optuna
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "study"
+    study = optuna.create_study(study_name="older", storage=optimise.storage(None, folder))
+    distributions = {"dac.unit_width": optuna.distributions.FloatDistribution(1.0, 3.2, step=0.1)}
+    for width, area in ((1.6, 12000.0), (3.2, 11000.0)):
+        trial = optuna.trial.create_trial(params={"dac.unit_width": width}, distributions=distributions, value=area,
+                                          user_attrs={"constraints": [-1.0] * 6, "reason": ""})
+        study.add_trial(trial)
+    checked = []
+
+    def evaluate(self):
+        checked.append(self.params)
+        raise IlisizeError("stopped after the choice in this test")
+
+    monkeypatch.setattr(optimise.Trial, "evaluate", evaluate)
+    with pytest.raises(IlisizeError, match="stopped after the choice"):
+        optimise.write_best("older", optimise.read_plan(BOUNDS, ROOT / kit.LIMITS), None, folder, tmp_path / "sizes.toml")
+    assert checked == [{"dac.unit_width": 1.6}]
+    assert not (tmp_path / "sizes.toml").exists()
