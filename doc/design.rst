@@ -135,7 +135,7 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The sizes of sizes/vector_modulator.toml come from ``ilisize size`` (doc/first_sizing.rst) since commit 3b20ed3. Before that they came from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The sizes of sizes/vector_modulator.toml are those of trial 144 of the random study (section Optimiser) since commit ebdd1ed. From commit 3b20ed3 they came from ``ilisize size`` (doc/first_sizing.rst), and before that from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
 
 The first sizes were not adopted at first. The sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees. A trial of the same sizes through ``ilisize.optimise.Trial`` with the code of commit c0881dc showed the cause. At tt, without mismatch, its table already read 4.33 degrees at code 9, against 1.03 degrees for the hand sizes, because the nearest state of each phase left a large error at that code. The state table now chooses the states of each code together (section State table), and the same trial with the code of commit 3b20ed3 read 0.82 degrees at code 9 and a least control range of 25.99 dB over the corners and seeds 1 to 6, 11 and 14. That sign-off also found each 4 um load of the hand sizes carrying 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, and the loads of the first sizing are 4.5 um wide, 1.16 mA/um.
 
@@ -370,7 +370,7 @@ Layout
 
 ``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, three rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
 
-Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.25 mA at two units, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.25 um, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
+Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.20 mA at two units of the committed sizes and 0.25 mA for the hand sizes, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.21 um, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
 
 The nets are routed on a grid of Metal3 and Metal4 tracks at a pitch of 0.65 um, with a column on x = 0, so that each Q net copies the mirror image of its I net. A pin whose current is at most 0.4 mA, the limit of one Via2, one Via3 and a wire of one track, lands with one via, and a heavier pin needs a path three tracks wide. The grid spans the wider half of the cell on both sides, and its columns past the narrower half are blocked. It once spanned the narrower half, so with an I DAC of 1 um units, the sizes of the planted fault tail_shrunk, the pull-down at the edge of the wider Q half held no node and the layout failed. The committed sizes draw the same GDS either way, shape for shape.
 
@@ -612,7 +612,7 @@ Optimiser
 
 A trial writes its sizes into its own folder under build/optimise, takes its area from the layout generator's floorplan, and draws the layout once for the wiring estimate of the table step. It then builds its own state table at tt with the code of ``ilisize table``, the VGA sweep, the choice, the check on all 256 states and the one correction. With that table it runs the states bench on the wired schematic at the five corners, and the states and range benches at each of its eight mismatch seeds at tt. The sign-off holds phase_rms, gain_rms and control_range, the rows that the specification gives 30 samples, over those samples at tt alone, and every other row over the corners. A trial holds each row in the same way, at the worst of its seeds or of its corners, to the row's limit less its margin. A trial that the generator can't route, or whose simulation fails, keeps its floorplan area with every constraint at 1000 and its reason. Sizes that the generator can't plan at all have no area, and the trial fails with its reason.
 
-The study runs in optuna. Each worker process runs as many trials at once as it has cores, each trial one ngspice job at a time on the project's runner, and only one trial at a time draws geometry, because new PCells go into one cache. A progress bar counts the trials. The study lives in a journal file under build/optimise unless ``--storage`` names another optuna storage, and an RDB storage keeps a heartbeat of every running trial, so that a trial of a worker that died is marked failed. Each worker seeds its sampler with the study's seed plus its index. A trial is proposed and counted under a file lock beside the journal, so the workers on one machine stop at the set count of trials between them, and a proposal that repeats the sizes of a trial already held is dropped before it runs. Workers on several machines share no such lock, and their study can overrun by one trial a worker, and is not reproducible from its seed. ``ilisize optimise report`` gives the trials to the first feasible design and the least feasible area after 25, 50, 100 and 200 trials and plots the convergence, and ``ilisize optimise write`` checks the best feasible trial again on 30 mismatch samples and writes its sizes.
+The study runs in optuna. Each worker process runs as many trials at once as it has cores, each trial one ngspice job at a time on the project's runner, and only one trial at a time draws geometry, because new PCells go into one cache. A progress bar counts the trials. The study lives in a journal file under build/optimise unless ``--storage`` names another optuna storage, and an RDB storage keeps a heartbeat of every running trial, so that a trial of a worker that died is marked failed. Each worker seeds its sampler with the study's seed plus its index. A trial is proposed and counted under a file lock beside the journal, so the workers on one machine stop at the set count of trials between them, and a proposal that repeats the sizes of a trial already held is dropped before it runs. Workers on several machines share no such lock, and their study can overrun by one trial a worker, and is not reproducible from its seed. ``ilisize optimise report`` gives the trials to the first feasible design and the least feasible area after 25, 50, 100 and 200 trials and plots the convergence, and ``ilisize optimise write`` checks the best feasible trial again on 30 mismatch samples, its jobs on every core, and writes its sizes.
 
 The margins come from the sizes of commit 3b20ed3. They ran once as a trial with the optimiser of commit 86763b6 at the five corners and seeds 1 to 8 (80 s on one core), once as the same trial with seeds 1 to 30 on the schematic, and once through the sign-off of commit 3b20ed3, extracted, on all 8 cores. A mismatch seed draws other values on the extracted netlist than on the schematic, because the devices are numbered apart, so only the worst of each set of runs compares. Each margin of the study is the amount by which the worse of the two 30-sample readings, schematic or sign-off, lies past the trial, and 0 where the trial read worse. The rows held over the corners compare the corners of the trial with those of the sign-off. ``ilisize optimise write`` checks the chosen trial on 30 samples, so its own margins, in the section recheck_margins of the bounds file, are only what the sign-off read worse than 30 samples on the schematic.
 
@@ -671,7 +671,7 @@ The margins come from the sizes of commit 3b20ed3. They ran once as a trial with
 
 The first studies below took their margins from the sign-off of commit f6a804b and held every row over the corners and four seeds, and their control range came from a corner.
 
-``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. The first studies ran 100 trials each with the code of commit c9eac8a, as ``make optimise OPTIMISE_TRIALS=100``, on all 8 cores of the machine with nothing else running. Both samplers drew the same first ten trials, because TPE starts from random trials of the same seed. A trial that the generator could not build counts as one of the 100. doc/optimise_convergence.png, made by ``ilisize optimise report`` after both studies, plots the least feasible area against the trial.
+``make optimise`` runs a study with optuna's TPE sampler and a random search with the same count and seed. The first studies ran 100 trials each with the code of commit c9eac8a, as ``make optimise OPTIMISE_TRIALS=100``, on all 8 cores of the machine with nothing else running. Both samplers drew the same first ten trials, because TPE starts from random trials of the same seed. A trial that the generator could not build counts as one of the 100.
 
 .. list-table::
    :header-rows: 1
@@ -701,9 +701,52 @@ The first studies below took their margins from the sign-off of commit f6a804b a
      - 12.1 min
      - 77 min
 
-TPE reached a smaller feasible area and twice the feasible trials with the same count, so ``make optimise`` keeps TPE for the study and the random search as its baseline. The random study ran faster because more of its trials stopped early, in the layout generator. No study reached 200 trials yet.
+TPE reached a smaller feasible area and twice the feasible trials with the same count. The random study ran faster because more of its trials stopped early, in the layout generator.
 
-The best TPE trial, 96, has 10853 um2, with input pairs of two emitters, DAC units 0.3 um long, two supply capacitors of 11.5 um and a 59.4 um reference. ``ilisize optimise write`` checked it again on 30 mismatch samples and refused it: its control range fell to 15.54 dB at seed 12, against at least 21.28 dB over the five corners and the four seeds of the study. This is the first attempt of the study, and no sizes were written. A margin on the control range cannot simply close the gap, because the trial takes its least range over the corners as well, and there the committed sizes already read 21.21 dB. The trial's range over the mismatch seeds alone has to be held apart from its range over the corners, with its own margin, before the study runs again, so ilisize:optimise stands in signoff/pending. tests/test_optimise.py runs two real trials at tt with no samples in CI, and two worker processes with a stand-in trial on one journal file.
+The best TPE trial, 96, has 10853 um2, with input pairs of two emitters, DAC units 0.3 um long, two supply capacitors of 11.5 um and a 59.4 um reference. ``ilisize optimise write`` checked it again on 30 mismatch samples and refused it: its control range fell to 15.54 dB at seed 12, against at least 21.28 dB over the five corners and the four seeds of the study. This was the first attempt, and no sizes were written. A margin on the control range could not simply close the gap, because that trial took its least range over the corners as well, where the sizes committed then already read 21.21 dB. Each row is now held over the seeds or over the corners as the sign-off holds it, with margins from the sign-off of commit 3b20ed3, as above.
+
+The second studies ran 200 trials each with the code of commit e125f00, ``ilisize optimise run`` with the study names and samplers of ``make optimise``, one under ``taskset -c 0-3`` and the other under ``taskset -c 4-7`` at the same time. Their trials vary the sizes of the first sizing. The CPU time is user and system time of each process with its ngspice runs, as /usr/bin/time reported it. doc/optimise_convergence.png, made by ``ilisize optimise report`` after them, plots the least feasible area of each against the trial, with the trials that the emitter constraint below removes still in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - feasible trials
+     - first feasible
+     - best after 25
+     - best after 50
+     - best after 100
+     - best after 200
+     - wall time, 4 cores
+     - CPU time
+   * - TPE
+     - 153
+     - trial 4
+     - 13154 um2
+     - 12473 um2
+     - 12325 um2
+     - 12037 um2
+     - 66.0 min
+     - 246 min
+   * - random
+     - 75
+     - trial 4
+     - 13210 um2
+     - 13210 um2
+     - 12802 um2
+     - 11566 um2
+     - 50.1 min
+     - 187 min
+
+The layout generator refused 32 TPE trials and 81 random ones. Of the random ones, 34 had DAC units whose switch strips would need more than 0.3 um of Metal1 (section Layout) and 26 a load output that too few Via2 cuts would carry, and the rest, like most of the TPE ones, a branch of VDD, VREF or VLOGIC that the router could not reach. A first start of the same studies on the sizes of commit 3b20ed3, stopped after 25 trials each, could not reach the bias divider's VDD pin with a wire three tracks wide in 19 TPE trials and 20 random ones. The first sizing now keeps the divider within the current of one via (doc/first_sizing.rst), and no trial of the second studies failed there.
+
+TPE led at 25, 50 and 100 trials and kept twice the feasible trials, so ``make optimise`` keeps TPE for the study and the random search as its baseline. The random search ended lower, with one trial of each study's seed, and the comparison at 200 trials rests on its trials 144 and 146 alone.
+
+Its least trial, 146 with 11566 um2, has quads of one emitter that carry 3.24 mA at full scale at the lowest rppd sheet resistance by the hand calculation, past the 3 mA of the safe-operating-area check. The benches of a trial never reach that rating, so a trial now holds the hand calculation's greatest current an emitter of the input pairs and quads against it, as the constraint emitter_current, and ``ilisize optimise write`` holds it from the sizes of each trial of a study run before it. It removes 9 of the 75 feasible random trials and none of TPE's. The least of the rest over both studies is trial 144 of the random search, 11972 um2, against 12037 um2 for trial 187 of TPE, a ratio of 0.995. ``ilisize optimise write`` checked trial 144 again on 30 samples on the schematic and wrote its sizes, and this was the second attempt. Its least control range over the 30 samples was 24.13 dB, its worst phase_rms and gain_rms 3.08 deg and 0.56 dB, and its least peak_gain over the corners 0.34 dB.
+
+Trial 144 has input pairs of three emitters and quads of one, loads 4.5 um wide and 1.94 um long, DAC units of 2.4 um by 0.55 um, a 76.3 um reference, two supply capacitors of 13.5 um, bias capacitors of 8.5 um, and a sign-driver pair and cascodes of 5.0 um and 3.5 um. Its area is 25% under the 15967 um2 of the hand sizes and 40% under the limit, and it misses the aim of 10,000 um2. Its quads of one emitter carry 2.92 mA by the hand calculation, 2.7% under the rating, with the DAC unit at the top of its range, and its two supply capacitors are the least count that the bounds allow.
+
+tests/test_optimise.py runs a short study of two trials at tt and one seed in CI, one trial of the committed sizes at tt and one seed, and two worker processes with a stand-in trial on one journal file. The short study holds one seed rather than none, because every row with samples is held over the seeds and has no figure without one.
 
 Sign-off
 --------

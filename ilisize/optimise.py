@@ -30,6 +30,10 @@ UNMEASURED = 1e3
 SAMPLES, CORNERS = "samples", "corners"
 # the constraint of the current an emitter, which no row of the limits names
 EMITTER = "emitter_current"
+# The hand calculation leaves out the DAC unit's mirror ratio. It read the quads 2.6% high for the sizes of commit
+# 3b20ed3 and 3.0% low for those of trial 144 of the random study, whose sign-off read 3.007 mA at hbt_bcs_res_bcs
+# against a hand 2.92 mA, so the constraint keeps 5% under the rating.
+EMITTER_MARGIN = 0.05
 
 
 @dataclasses.dataclass(frozen=True)
@@ -283,9 +287,9 @@ def emitter_current(sizes):
 
 
 def emitter_violation(sizes):
-    """How far in mA the emitter current lies past the rating of the safe-operating-area check; at most 0 where it holds.
-    The study's benches never reach it, so every trial holds it from the hand calculation."""
-    return 1e3 * (emitter_current(sizes) - soa.RATINGS["ic_per_emitter"].limit)
+    """How far in mA the emitter current lies past the rating of the safe-operating-area check less EMITTER_MARGIN; at
+    most 0 where it holds. The study's benches never reach it, so every trial holds it from the hand calculation."""
+    return 1e3 * (emitter_current(sizes) - (1 - EMITTER_MARGIN) * soa.RATINGS["ic_per_emitter"].limit)
 
 
 def best(trials):

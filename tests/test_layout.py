@@ -313,12 +313,14 @@ def test_a_klayout_run_keeps_its_temporary_files_to_itself(tmp_path, monkeypatch
 
 
 def test_switch_fingers_whose_strips_would_be_too_wide_are_refused():
-    # An inner strip of a switch of four-unit fingers collects 2 x 4 units of about 51 uA, 0.405 mA, which at 1 mA/um
-    # needs 0.41 um of Metal1 in steps of 10 nm, past the 0.3 um that the finger pitch leaves. Two-unit fingers need
-    # 0.21 um.
+    # With the 2 um units and 52.7 um reference of the first sizing, an inner strip of a switch of four-unit fingers
+    # collects 2 x 4 units of about 61 uA, 0.487 mA, which at 1 mA/um needs 0.49 um of Metal1 in steps of 10 nm, past
+    # the 0.3 um that the finger pitch leaves. Two-unit fingers need 0.25 um.
     table = sizes.load(SIZES)
+    table["dac"]["unit_width"] = {"i": 2.0, "q": 2.0}
+    table["reference"]["length"] = 52.7
     assert table["dac"]["segment_units"] == 2
     layout.floorplan(table)
     table["dac"]["segment_units"] = 4
-    with pytest.raises(IlisizeError, match=r"switch fingers of bit 6 need Metal1 strips of 0\.41 um, wider than the 0\.3 um"):
+    with pytest.raises(IlisizeError, match=r"switch fingers of bit 6 need Metal1 strips of 0\.49 um, wider than the 0\.3 um"):
         layout.floorplan(table)

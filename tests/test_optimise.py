@@ -285,28 +285,38 @@ def test_an_rdb_storage_keeps_heartbeats(tmp_path):
 
 # the emitter current
 
-def test_emitter_current_by_hand():
-    # 127 units of (3.3 V - 0.57 V) / R_ref(bcs) x 2.4 / 8 each, half of the tail through the one-emitter quad
+def trial_144():
+    """The committed sizes with the DAC, reference and quads of trial 144 of the random study."""
     design = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    design["dac"]["unit_width"] = {"i": 2.4, "q": 2.4}
+    design["reference"]["length"] = 76.3
+    design["quad"]["nx"] = 1
+    return design
+
+
+def test_emitter_current_by_hand():
+    # 127 units of (3.3 V - 0.57 V) / R_ref(bcs) x 2.4 / 8 each, half of the tail through the one-emitter quad: 2.92 mA
+    design = trial_144()
     unit = optimise.hand.unit_current(design, "bcs", "i")
     assert unit == pytest.approx((3.3 - optimise.hand.REFERENCE_GATE_V) / optimise.hand.rppd_ohm(1.0, 76.3, "bcs") * 2.4 / 8)
-    assert optimise.emitter_current(design) == pytest.approx(127 * unit / 2 / design["quad"]["nx"])
+    assert optimise.emitter_current(design) == pytest.approx(127 * unit / 2)
+    assert optimise.emitter_current(design) == pytest.approx(2.92e-3, abs=0.005e-3)
 
 
 @pytest.mark.parametrize("scale, holds", [(0.999, True), (1.001, False)])
-def test_an_emitter_current_just_past_its_rating_is_infeasible(scale, holds):
-    # the unit width that puts the quad's emitter at the 3 mA rating, and a tenth of a percent either side
-    design = sizes.load(ROOT / "sizes/vector_modulator.toml")
-    width = design["dac"]["unit_width"]["i"] * 3e-3 / optimise.emitter_current(design) * scale
+def test_an_emitter_current_just_past_its_rating_and_margin_is_infeasible(scale, holds):
+    # the unit width that puts the quad's emitter at 95% of the 3 mA rating, and a tenth of a percent either side
+    design = trial_144()
+    width = 2.4 * (1 - optimise.EMITTER_MARGIN) * 3e-3 / optimise.emitter_current(design) * scale
     design["dac"]["unit_width"] = {"i": width, "q": width}
     assert (optimise.emitter_violation(design) <= 0) == holds
 
 
 def test_the_greater_emitter_current_of_the_two_paths_in_either_order():
-    design = sizes.load(ROOT / "sizes/vector_modulator.toml")
+    design = trial_144()
     for widths in ({"i": 1.0, "q": 2.0}, {"i": 2.0, "q": 1.0}):
         design["dac"]["unit_width"] = widths
-        expected = 127 * optimise.hand.unit_current(design, "bcs", "i" if widths["i"] > 1 else "q") / 2 / design["quad"]["nx"]
+        expected = 127 * optimise.hand.unit_current(design, "bcs", "i" if widths["i"] > 1 else "q") / 2
         assert optimise.emitter_current(design) == pytest.approx(expected)
 
 
@@ -316,9 +326,12 @@ def test_the_chosen_trial_meets_the_emitter_rating_even_from_an_older_study(tmp_
     monkeypatch.chdir(ROOT)
     folder = tmp_path / "study"
     study = optuna.create_study(study_name="older", storage=optimise.storage(None, folder))
-    distributions = {"dac.unit_width": optuna.distributions.FloatDistribution(1.0, 3.2, step=0.1)}
+    distributions = {"dac.unit_width": optuna.distributions.FloatDistribution(1.0, 3.2, step=0.1),
+                     "reference.length": optuna.distributions.FloatDistribution(30.0, 80.0, step=0.1),
+                     "quad.nx": optuna.distributions.IntDistribution(1, 4)}
     for width, area in ((1.6, 12000.0), (3.2, 11000.0)):
-        trial = optuna.trial.create_trial(params={"dac.unit_width": width}, distributions=distributions, value=area,
+        trial = optuna.trial.create_trial(params={"dac.unit_width": width, "reference.length": 76.3, "quad.nx": 1},
+                                          distributions=distributions, value=area,
                                           user_attrs={"constraints": [-1.0] * 6, "reason": ""})
         study.add_trial(trial)
     checked = []
@@ -330,5 +343,5 @@ def test_the_chosen_trial_meets_the_emitter_rating_even_from_an_older_study(tmp_
     monkeypatch.setattr(optimise.Trial, "evaluate", evaluate)
     with pytest.raises(IlisizeError, match="stopped after the choice"):
         optimise.write_best("older", optimise.read_plan(BOUNDS, ROOT / kit.LIMITS), None, folder, tmp_path / "sizes.toml")
-    assert checked == [{"dac.unit_width": 1.6}]
+    assert checked == [{"dac.unit_width": 1.6, "reference.length": 76.3, "quad.nx": 1}]
     assert not (tmp_path / "sizes.toml").exists()

@@ -445,12 +445,7 @@ def test_wiring_estimate_of_the_drawn_cell(built):
         assert float(cards[net]) > 1, net
 
 
-# The router copies each I net's wiring to its Q net where the mirror image is free. With the sizes of trial 144 of the
-# random study the image of INIP collides, INQP is routed on its own and reads 6.57 fF against 6.51 fF.
-@pytest.mark.parametrize("first, second", [
-    pytest.param("INIP", "INQP", marks=pytest.mark.xfail(reason="INQP is routed apart from the mirror image of INIP",
-                                                          strict=True)),
-    ("ININ", "INQN"), ("i_tail", "q_tail"), ("DI[6]", "DQ[6]")])
+@pytest.mark.parametrize("first, second", [("INIP", "INQP"), ("ININ", "INQN"), ("i_tail", "q_tail"), ("DI[6]", "DQ[6]")])
 def test_q_half_wiring_is_the_mirror_image_of_the_i_half(built, first, second):
     text = (ROOT / table.WORK / "vector_modulator_wired.spice").read_text()
     cards = dict(re.findall(r"^cwire_\d+_\w+ (\S+) VSS ([\d.]+)f$", text, re.M))
