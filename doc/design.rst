@@ -135,7 +135,7 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The sizes of sizes/vector_modulator.toml are those of trial 144 of the random study (section Optimiser) since commit ebdd1ed. From commit 3b20ed3 they came from ``ilisize size`` (doc/first_sizing.rst), and before that from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The sizes of sizes/vector_modulator.toml are those of trial 187 of the TPE study (section Optimiser) since commit 4e57996. From commit 3b20ed3 they came from ``ilisize size`` (doc/first_sizing.rst), and before that from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
 
 The first sizes were not adopted at first. The sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees. A trial of the same sizes through ``ilisize.optimise.Trial`` with the code of commit c0881dc showed the cause. At tt, without mismatch, its table already read 4.33 degrees at code 9, against 1.03 degrees for the hand sizes, because the nearest state of each phase left a large error at that code. The state table now chooses the states of each code together (section State table), and the same trial with the code of commit 3b20ed3 read 0.82 degrees at code 9 and a least control range of 25.99 dB over the corners and seeds 1 to 6, 11 and 14. That sign-off also found each 4 um load of the hand sizes carrying 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, and the loads of the first sizing are 4.5 um wide, 1.16 mA/um.
 
@@ -370,7 +370,7 @@ Layout
 
 ``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, three rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
 
-Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.20 mA at two units of the committed sizes and 0.25 mA for the hand sizes, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.21 um, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
+Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.25 mA at two units of the first sizing, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.25 um there, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
 
 The nets are routed on a grid of Metal3 and Metal4 tracks at a pitch of 0.65 um, with a column on x = 0, so that each Q net copies the mirror image of its I net. A pin whose current is at most 0.4 mA, the limit of one Via2, one Via3 and a wire of one track, lands with one via, and a heavier pin needs a path three tracks wide. The grid spans the wider half of the cell on both sides, and its columns past the narrower half are blocked. It once spanned the narrower half, so with an I DAC of 1 um units, the sizes of the planted fault tail_shrunk, the pull-down at the edge of the wider Q half held no node and the layout failed. The committed sizes draw the same GDS either way, shape for shape.
 
@@ -742,9 +742,13 @@ The layout generator refused 32 TPE trials and 81 random ones. Of the random one
 
 TPE led at 25, 50 and 100 trials and kept twice the feasible trials, so ``make optimise`` keeps TPE for the study and the random search as its baseline. The random search ended lower, with one trial of each study's seed, and the comparison at 200 trials rests on its trials 144 and 146 alone.
 
-Its least trial, 146 with 11566 um2, has quads of one emitter that carry 3.24 mA at full scale at the lowest rppd sheet resistance by the hand calculation, past the 3 mA of the safe-operating-area check. The benches of a trial never reach that rating, so a trial now holds the hand calculation's greatest current an emitter of the input pairs and quads against it, as the constraint emitter_current, and ``ilisize optimise write`` holds it from the sizes of each trial of a study run before it. It removes 9 of the 75 feasible random trials and none of TPE's. The least of the rest over both studies is trial 144 of the random search, 11972 um2, against 12037 um2 for trial 187 of TPE, a ratio of 0.995. ``ilisize optimise write`` checked trial 144 again on 30 samples on the schematic and wrote its sizes, and this was the second attempt. Its least control range over the 30 samples was 24.13 dB, its worst phase_rms and gain_rms 3.08 deg and 0.56 dB, and its least peak_gain over the corners 0.34 dB.
+Its least trial, 146 with 11566 um2, has quads of one emitter that carry 3.24 mA at full scale at the lowest rppd sheet resistance by the hand calculation, past the 3 mA of the safe-operating-area check. The benches of a trial never reach that rating, so a trial now holds the hand calculation's greatest current an emitter of the input pairs and quads as the constraint emitter_current, and ``ilisize optimise write`` holds it from the sizes of each trial of a study run before it.
 
-Trial 144 has input pairs of three emitters and quads of one, loads 4.5 um wide and 1.94 um long, DAC units of 2.4 um by 0.55 um, a 76.3 um reference, two supply capacitors of 13.5 um, bias capacitors of 8.5 um, and a sign-driver pair and cascodes of 5.0 um and 3.5 um. Its area is 25% under the 15967 um2 of the hand sizes and 40% under the limit, and it misses the aim of 10,000 um2. Its quads of one emitter carry 2.92 mA by the hand calculation, 2.7% under the rating, with the DAC unit at the top of its range, and its two supply capacitors are the least count that the bounds allow.
+The second attempt took trial 144 of the random search, 11972 um2, whose quads of one emitter carry 2.92 mA by the hand calculation. ``ilisize optimise write`` checked it again on 30 samples on the schematic and wrote its sizes, in commit ebdd1ed. A clean clone of commit a7ea50a, with those sizes, ran .ci/run on 8 cores and was stopped during the faults. Its sign-off read 3.007 mA an emitter in xqi_quad_2 at hbt_bcs_res_bcs, so safe_operating_area_corners missed by 0.23%. The hand calculation leaves out the DAC unit's mirror ratio, and it read the quads 3.0% low there, where it had read those of commit 3b20ed3 2.6% high. The transition bench at hbt_wcs_res_wcs also stopped with the 0 to 8 step still 1.11 dB from the AC gain, so the stretch row transition was not measured. Every other row was met.
+
+For the third attempt, emitter_current keeps 5% under the rating. It removes 10 of the 75 feasible random trials and none of the 153 of TPE. The least of the rest was trial 163 of the random search, 12032 um2, and its check on 30 samples refused it when the operating point of seed 23 failed to converge. The next, trial 187 of TPE with 12037 um2, held on 30 samples, with a least control range of 29.49 dB, worst phase_rms and gain_rms of 1.87 deg and 0.44 dB, least peak_gain over the corners of -1.99 dB and greatest supply current of 6.66 mA. ``signoff sim`` of the transition bench at hbt_wcs_res_wcs and the safe-operating-area command at hbt_bcs_res_bcs on its schematic then read 0.18 ns and no device past its rating at 27 C, and its sizes were written in commit 4e57996. The least feasible areas of the random search were trial 146 with 11566 um2, past the emitter rating, trial 144 with 11972 um2, which missed in the sign-off, trial 163 with 12032 um2, refused by its check, and trial 185 with 12266 um2, which was not checked again. Trial 187 is 1.041 times the first, 1.005 times the second and 0.981 times the last.
+
+Trial 187 has input pairs of four emitters and quads of three, loads 6 um wide and 2.74 um long, DAC units of 1.2 um by 0.5 um, a 53.1 um reference, six supply capacitors of 10 um, bias capacitors of 10 um, and a sign-driver pair of 5 um. Its area is 25% under the 15967 um2 of the hand sizes and 40% under the limit, and it misses the aim of 10,000 um2. Its DAC unit is 1.2 um wide against 2.0 um in the first sizing, with nearly the same reference, so its tails carry about 60% of their current, and its quads carry 0.70 mA an emitter by the hand calculation.
 
 tests/test_optimise.py runs a short study of two trials at tt and one seed in CI, one trial of the committed sizes at tt and one seed, and two worker processes with a stand-in trial on one journal file. The short study holds one seed rather than none, because every row with samples is held over the seeds and has no figure without one.
 

@@ -348,8 +348,7 @@ def test_lv_mos_terminals_against_the_hand_calculation(stack, hand_stack):
 
 
 def test_quad_with_its_drive_low_carries_nothing(stack, hand_stack):
-    # the sign swing keeps the off device under 1e-3 of the one beside it at 27 C
-    assert stack["xqi_quad_2"]["ic_per_emitter"] < 1e-3 * stack["xqi_quad_1"]["ic_per_emitter"]
+    assert stack["xqi_quad_2"]["ic_per_emitter"] < 1e-6
     swing = hand_stack["sign_high_v"] - hand_stack["sign_low_v"]
     assert stack["xqi_quad_2"]["veb"] == pytest.approx(stack["xqi_quad_1"]["veb"] + swing, abs=0.05)
 
