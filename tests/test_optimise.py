@@ -345,3 +345,26 @@ def test_the_chosen_trial_meets_the_emitter_rating_even_from_an_older_study(tmp_
         optimise.write_best("older", optimise.read_plan(BOUNDS, ROOT / kit.LIMITS), None, folder, tmp_path / "sizes.toml")
     assert checked == [{"dac.unit_width": 1.6, "reference.length": 76.3, "quad.nx": 1}]
     assert not (tmp_path / "sizes.toml").exists()
+
+
+def one_trial_study(folder):
+    import optuna
+    study = optuna.create_study(study_name="one", storage=optimise.storage(None, folder))
+    distributions = {"dac.unit_width": optuna.distributions.FloatDistribution(1.0, 3.2, step=0.1)}
+    study.add_trial(optuna.trial.create_trial(params={"dac.unit_width": 1.6}, distributions=distributions, value=12000.0,
+                                              user_attrs={"constraints": [-1.0] * 6, "reason": ""}))
+
+
+@pytest.mark.parametrize("constraints, reason, cause", [
+    ([-1.0, -1.0, -1.0, 0.5, -1.0, -1.0, -1.0], "", "misses control_range on 30 mismatch samples"),
+    ([1000.0] * 7, "job one_0_recheck_range_sample_23 failed: planted in this test",
+     "could not be checked on 30 mismatch samples: job one_0_recheck_range_sample_23 failed: planted in this test"),
+])
+def test_a_trial_that_fails_its_check_writes_no_sizes(tmp_path, monkeypatch, constraints, reason, cause):
+    monkeypatch.chdir(ROOT)
+    one_trial_study(tmp_path / "study")
+    monkeypatch.setattr(optimise.Trial, "evaluate", lambda self: optimise.Outcome(12000.0, constraints, {}, reason))
+    with pytest.raises(IlisizeError, match=cause):
+        optimise.write_best("one", optimise.read_plan(BOUNDS, ROOT / kit.LIMITS), None, tmp_path / "study",
+                            tmp_path / "sizes.toml")
+    assert not (tmp_path / "sizes.toml").exists()
