@@ -203,21 +203,13 @@ def targets(gain):
             for amplitude_code in range(AMPLITUDE_CODES) for phase_state in range(PHASE_STATES)]
 
 
-def nearest(grid, goal):
-    """The signs and codes of the predicted vector nearest goal.
+def candidates(grid, goal, count=CANDIDATES):
+    """Flat indices into grid of the count predicted vectors nearest goal, nearest first.
 
     A component at code 0 takes sign 0, as in the first table, since the two signs of a VGA at code 0 differ only by
     the output of its 1 uA keeper and the choice between them would rest on the last digits of the sweep. Equal
     distances go to the first candidate in sign and code order.
     """
-    distance = (grid.real - goal.real) ** 2 + (grid.imag - goal.imag) ** 2
-    distance[1, 0, :, :] = np.inf
-    distance[:, :, 1, 0] = np.inf
-    return tuple(int(value) for value in np.unravel_index(np.argmin(distance), distance.shape))
-
-
-def candidates(grid, goal, count=CANDIDATES):
-    """Flat indices into grid of the count predicted vectors nearest goal, nearest first, with the exclusions of nearest."""
     distance = (grid.real - goal.real) ** 2 + (grid.imag - goal.imag) ** 2
     distance[1, 0, :, :] = np.inf
     distance[:, :, 1, 0] = np.inf
@@ -286,18 +278,6 @@ def chosen_rows(curves, gain, offsets=None, limits=None):
         for state, index, pick in zip(states, indices, choose(vectors, level_db, limits)):
             sign_i, code_i, sign_q, code_q = (int(value) for value in np.unravel_index(index[pick], grid.shape))
             rows.append((state, state % PHASE_STATES, amplitude_code, sign_i, code_i, sign_q, code_q))
-    return rows
-
-
-def search(curves, gain, offsets=None):
-    """The rows of the table: for each state, the signs and codes whose predicted vector, plus the state's offset when
-    one is given, lies nearest its target."""
-    grid = curves.grid()
-    rows = []
-    for state, goal in enumerate(targets(gain)):
-        shift = 0 if offsets is None else offsets[state]
-        sign_i, code_i, sign_q, code_q = nearest(grid, goal - shift)
-        rows.append((state, state % PHASE_STATES, state // PHASE_STATES, sign_i, code_i, sign_q, code_q))
     return rows
 
 

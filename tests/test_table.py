@@ -29,6 +29,17 @@ def linear(fraction):
     return fraction
 
 
+def nearest(grid, goal):
+    """The signs and codes of the predicted vector nearest goal."""
+    return tuple(int(value) for value in np.unravel_index(table.candidates(grid, goal, 1)[0], grid.shape))
+
+
+def nearest_rows(curves, gain):
+    """The table of the nearest vector of each state, which the choice of each code starts from."""
+    grid = curves.grid()
+    return [(state, state % 16, state // 16, *nearest(grid, goal)) for state, goal in enumerate(table.targets(gain))]
+
+
 def test_rounded_codes_of_known_states():
     rows = {(row[1], row[2]): row[3:] for row in table.rounded(7)}
     assert rows[(0, 0)] == (0, 127, 0, 0)
@@ -88,7 +99,7 @@ def test_linear_curves_give_the_rounded_table():
     curves = curves_of(linear)
     gain = table.reference(curves)
     assert gain == pytest.approx(GAIN, abs=1e-6)
-    assert table.search(curves, gain) == table.rounded(7)
+    assert nearest_rows(curves, gain) == table.rounded(7)
 
 
 def test_nearest_code_of_a_compressed_curve_lies_far_from_the_rounded_one():
@@ -97,7 +108,7 @@ def test_nearest_code_of_a_compressed_curve_lies_far_from_the_rounded_one():
     curves = curves_of(lambda fraction: fraction**0.6)
     gain = table.reference(curves)
     assert gain == pytest.approx(GAIN, abs=1e-6)
-    rows = table.search(curves, gain)
+    rows = nearest_rows(curves, gain)
     assert rows[2][3:] == (0, 71, 0, 71)
     assert table.rounded(7)[2][3:] == (0, 90, 0, 90)
     assert table.largest_move(rows, table.rounded(7)) >= 19
@@ -115,20 +126,20 @@ def test_nearer_of_two_unequal_candidates_in_either_order(levels, chosen):
     i = np.array([levels, [-value for value in levels]])
     q = np.array([[0, 5j, 10j], [0, -5j, -10j]])
     grid = table.Curves(i, q, 0).grid()
-    assert table.nearest(grid, 0.5) == (0, chosen, 0, 0)
+    assert nearest(grid, 0.5) == (0, chosen, 0, 0)
 
 
 def test_equal_distances_go_to_the_first_code():
     i = np.array([[0.0, 0.25, 0.75], [0.0, -0.25, -0.75]])
     q = np.array([[0, 5j, 10j], [0, -5j, -10j]])
-    assert table.nearest(table.Curves(i, q, 0).grid(), 0.5) == (0, 1, 0, 0)
+    assert nearest(table.Curves(i, q, 0).grid(), 0.5) == (0, 1, 0, 0)
 
 
 def test_code_zero_keeps_the_positive_sign():
     # the negative I sign at code 0 lies nearer the goal, by the keeper's output alone
     i = np.array([[0.0, 1.0, 2.0], [0.003, -1.0, -2.0]])
     q = np.array([[0, 1j, 2j], [0.003, -1j, -2j]])
-    assert table.nearest(table.Curves(i, q, 0).grid(), 0.004) == (0, 0, 0, 0)
+    assert nearest(table.Curves(i, q, 0).grid(), 0.004) == (0, 0, 0, 0)
 
 
 def test_reach_of_straight_curves():
@@ -225,7 +236,7 @@ def test_choice_is_never_worse_than_the_nearest_set():
     # curves that compress and lag at low codes, as the input pair does when its current falls
     curves = curves_of(lambda fraction: fraction**0.6, lambda fraction: 0.8 * (1 - fraction) ** 2)
     gain = table.reference(curves)
-    nearest = table.predictions(curves, table.search(curves, gain))
+    nearest = table.predictions(curves, nearest_rows(curves, gain))
     chosen = table.predictions(curves, table.chosen_rows(curves, gain, limits=LIMITS))
     for code in range(16):
         level = 20 * math.log10(abs(gain)) - 2 * code
