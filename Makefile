@@ -5,7 +5,7 @@ VENV := .venv
 ILISIZE := $(VENV)/bin/python -m ilisize
 CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
-SOURCES := $(wildcard ilisize/*.py) pyproject.toml
+SOURCES := $(wildcard ilisize/*.py ilisize/layout/*.py) pyproject.toml
 
 .PHONY: all netlist layout table characterise size optimise signoff test clean
 

@@ -64,7 +64,8 @@ def net_shapes(sizes):
         found["placed"] = placed
         return instantiate(placed, top, router)
 
-    with mock.patch.object(layout, "Router", Recording), mock.patch.object(layout, "instantiate", recording_instantiate):
+    with (mock.patch.object(layout.writer, "Router", Recording),
+          mock.patch.object(layout.writer, "instantiate", recording_instantiate)):
         layout.build(sizes)
     if "router" not in found or "placed" not in found:
         raise IlisizeError("the layout generator built the cell without its router or its placed parts, so the wiring "

@@ -305,7 +305,7 @@ def test_a_klayout_run_keeps_its_temporary_files_to_itself(tmp_path, monkeypatch
     shared = tmp_path / "shared"
     (shared / "ptap1_code_pre.py").mkdir(parents=True)
     monkeypatch.setenv("TMPDIR", str(shared))
-    monkeypatch.setattr(layout, "DEVICES", tmp_path / "devices")
+    monkeypatch.setattr(layout.parts, "DEVICES", tmp_path / "devices")
     job = layout.pcell_job("rppd", {"w": 1.13, "l": 1.5})
     layout.draw_pcells([job])
     assert Path(job["gds"]).exists()
