@@ -15,11 +15,15 @@ def git(*arguments):
     return done.stdout
 
 
-def committed_tree(folder):
-    """The tracked files of the commit where HEAD leaves main, with a copy of the PCell cache."""
-    base = git("merge-base", "HEAD", "main").decode().strip()
+# the last commit of the single-file generator and the commit that split it into stages
+BEFORE_SPLIT = "e72e9abe0fcc705d8613e26c02250bcf1f927064"
+SPLIT = "ef40edd49dbd22e931519bcc37aaff4140af44d6"
+
+
+def committed_tree(commit, folder):
+    """The tracked files of commit, with a copy of the PCell cache."""
     folder.mkdir()
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=git("archive", "--format=tar", base), check=True)
+    subprocess.run(["tar", "-x", "-C", str(folder)], input=git("archive", "--format=tar", commit), check=True)
     # the cache holds the same kit PCells for both trees, and the old one need not draw them again
     cache = ROOT / "build" / "devices"
     if cache.is_dir():
@@ -41,9 +45,9 @@ def gds_of(tree, gds):
     return gds
 
 
-def test_layout_draws_the_shapes_of_main(tmp_path):
-    before = gds_of(committed_tree(tmp_path / "before"), tmp_path / "before.gds")
-    after = gds_of(ROOT, tmp_path / "after.gds")
+def test_split_generator_draws_the_shapes_of_the_single_file(tmp_path):
+    before = gds_of(committed_tree(BEFORE_SPLIT, tmp_path / "before"), tmp_path / "before.gds")
+    after = gds_of(committed_tree(SPLIT, tmp_path / "after"), tmp_path / "after.gds")
     report = tmp_path / "xor.json"
     done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "gds_xor.py"), "-rd", f"before={before}",
                            "-rd", f"after={after}", "-rd", f"report={report}"], capture_output=True, text=True)
