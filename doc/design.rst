@@ -368,7 +368,7 @@ The chosen states read at most 2.0 degrees down to code 13, where the nearest on
 Layout
 ------
 
-``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, three rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
+``ilisize layout`` places the kit's own PCells, cached per size under build/devices/, and wires them with gdstk. The generator is the package ilisize/layout, one module a stage: parts from the kit's PCells and their cache, the DAC array, the placement, the router, the wiring and the writer, with the hand currents and the shared geometry in two modules of their own. tests/test_layout_split.py draws the committed sizes with the generator of commit ef40edd, which split it, and with that of commit e72e9ab, the single file before, and KLayout's XOR of the two finds no shape on any layer. The I and Q halves are mirror images about the output, with the quads in two rows whose collectors face the OUTP and OUTN tracks and the load resistors between them. Each DAC is a common-centroid array of its 127 unit sources of 2 um, three rows deep, in which every bit is point-symmetric about the centre, with a dummy at each row end. Each switch is one PCell with one finger a unit.
 
 Every wire that carries a large DC current is sized from the current limits of the kit's technology LEF, which states no temperature, so the layout takes them as the limits at 125 C. The currents are the hand values at the res bcs corner with 10% margin. Each switch finger is two units wide. An inner Metal1 strip of a switch collects the current of the fingers on both sides, 0.25 mA at two units of the first sizing, more than the 0.16 um strip of the kit PCell carries at 1 mA/um, so the layout widens the strips to 0.25 um there, and it refuses fingers whose strips would need more than 0.3 um. Fingers of one unit gave the extracted cell 542 lv MOS and 3,705 equations, and fingers of two units 436 and 3,144, so that 32 states of the range bench at tt and seed 1 took 9.0 and 10.0 s of analysis in two ngspice runs against 13.2 s in one, each a single ngspice process outside the runner on the extracted netlist of its layout.
 

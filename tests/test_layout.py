@@ -324,3 +324,25 @@ def test_switch_fingers_whose_strips_would_be_too_wide_are_refused():
     table["dac"]["segment_units"] = 4
     with pytest.raises(IlisizeError, match=r"switch fingers of bit 6 need Metal1 strips of 0\.49 um, wider than the 0\.3 um"):
         layout.floorplan(table)
+
+
+# With DAC units of 1.2 um, those of trial 187 of the TPE study, the Via1 pad of a drain once hung 0.17 um above the
+# gate contact pad of its finger, under the 0.18 um Metal1 space (M1.b), in 128 places.
+def test_drain_pads_of_short_fingers_clear_the_gate_contact_pads(tmp_path):
+    table = sizes.load(SIZES)
+    table["dac"]["unit_width"] = {"i": 1.2, "q": 1.2}
+    path = tmp_path / "sizes.toml"
+    path.write_text(sizes.text(table, ["# short DAC fingers"]))
+    gds = tmp_path / f"{CELL}.gds"
+    layout.write(path, gds)
+    top = next(cell for cell in gdstk.read_gds(str(gds)).cells if cell.name == CELL)
+    boxes = [polygon.bounding_box() for polygon in top.copy("flat").flatten().polygons
+             if (polygon.layer, polygon.datatype) == (8, 0)]
+    pads = [box for box in boxes if abs(box[1][0] - box[0][0] - 0.26) < 1e-6 and abs(box[1][1] - box[0][1] - 0.36) < 1e-6]
+    assert pads, "no gate contact pad of 0.26 um by 0.36 um on Metal1"
+    close = []
+    for (x0, y0), (x1, y1) in pads:
+        for (a0, b0), (a1, b1) in boxes:
+            if a0 < x1 - 1e-6 and a1 > x0 + 1e-6 and y1 + 1e-6 < b0 < y1 + 0.18 - 1e-6:
+                close.append(((x0, y1), (a0, b0)))
+    assert close == []

@@ -21,6 +21,8 @@ WIDE_SPACE = 0.22
 BAND = 2.0
 # a Via1 pad on a drain strip, flush with the strip's outer edge
 PAD_WIDTH = 0.21
+# Metal1 space, M1.b
+METAL1_SPACE = 0.18
 # switch row, from the bottom of the switch channels
 GATE_LANDING = (-1.43, -0.23)
 SOURCE_BUS = (-2.0, -1.7)
@@ -249,6 +251,17 @@ def dac_layout(path, devices, flows, rows, columns, library=None):
         for bit in reversed(range(bits)):
             lines[bit] = (y, round(y + line_width[bit], 3))
             y = round(lines[bit][1] + (space(bit, bit - 1) if bit else 0.0), 3)
+    # Each drain's Via1 pad hangs half a cut and its enclosure below its line, and the gate contact pad of the finger
+    # sits under the channel, so a line low in a short finger would bring the two pads within the Metal1 space. The
+    # lines rise together until every pad clears.
+    def pad_bottom(bit):
+        middle = (lines[bit][0] + lines[bit][1]) / 2
+        return middle - (cuts[bit] - 1) / 2 * (VIA + 0.22) - VIA / 2 - 0.05
+
+    rise = max(0.0, max(CONTACT_Y + 0.18 + METAL1_SPACE - pad_bottom(bit) for bit in lines))
+    if rise:
+        rise = snap_up(rise)
+        lines = {bit: (round(low + rise, 3), round(high + rise, 3)) for bit, (low, high) in lines.items()}
     lift = {bit: snap((full - height[bit]) / 2) for bit in range(bits)}
     for bit, (low, high) in lines.items():
         reach = CHANNEL_Y + lift[bit] + height[bit] if bit < small else math.inf
