@@ -135,7 +135,7 @@ The pass is 30 jobs, one single-threaded ngspice each. Three runs of ``ilisize c
 First sizes
 -----------
 
-The sizes of sizes/vector_modulator.toml are those of trial 187 of the TPE study (section Optimiser) since commit 4e57996. From commit 3b20ed3 they came from ``ilisize size`` (doc/first_sizing.rst), and before that from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
+The sizes of sizes/vector_modulator.toml come from ``ilisize size`` (doc/first_sizing.rst), as they did from commit 3b20ed3. No optimised sizes have signed off yet (section Optimiser). Before commit 3b20ed3 the sizes came from the hand calculation below, which ilisize/hand.py carries out from any sizes, and the subsections keep its numbers for the hand sizes. The first sizing differs from the hand sizes in the geometry of nine rppd resistors, among them a load of 137.9 Ohm against 121 Ohm and a reference of 52.7 um against 52.0 um. The kit values are the typical rppd sheet resistance of 260 Ohm per square with 35e-6 Ohm m at each head, and the npn13G2 model's re = 7.13 Ohm and rb = 28.9 Ohm at Nx = 4 and a forward gain of about 253.
 
 The first sizes were not adopted at first. The sign-off of commit 4e432c5 on six cores, stopped once it had read them, gave a control range of 17.14 dB at tt sample 14 and 17.52 dB at sample 11, where code 9 missed phase_rms with 6.48 degrees. A trial of the same sizes through ``ilisize.optimise.Trial`` with the code of commit c0881dc showed the cause. At tt, without mismatch, its table already read 4.33 degrees at code 9, against 1.03 degrees for the hand sizes, because the nearest state of each phase left a large error at that code. The state table now chooses the states of each code together (section State table), and the same trial with the code of commit 3b20ed3 read 0.82 degrees at code 9 and a least control range of 25.99 dB over the corners and seeds 1 to 6, 11 and 14. That sign-off also found each 4 um load of the hand sizes carrying 5.2 mA at hbt_bcs_res_bcs, 1.30 mA/um, over the 1.2 mA/um that the SG13G2 Process Specification (section 2.8) allows rppd, and the loads of the first sizing are 4.5 um wide, 1.16 mA/um.
 
@@ -748,7 +748,13 @@ The second attempt took trial 144 of the random search, 11972 um2, whose quads o
 
 For the third attempt, emitter_current keeps 5% under the rating. It removes 10 of the 75 feasible random trials and none of the 153 of TPE. The least of the rest was trial 163 of the random search, 12032 um2, and its check on 30 samples refused it when the operating point of seed 23 failed to converge. The next, trial 187 of TPE with 12037 um2, held on 30 samples, with a least control range of 29.49 dB, worst phase_rms and gain_rms of 1.87 deg and 0.44 dB, least peak_gain over the corners of -1.99 dB and greatest supply current of 6.66 mA. ``signoff sim`` of the transition bench at hbt_wcs_res_wcs and the safe-operating-area command at hbt_bcs_res_bcs on its schematic then read 0.18 ns and no device past its rating at 27 C, and its sizes were written in commit 4e57996. The least feasible areas of the random search were trial 146 with 11566 um2, past the emitter rating, trial 144 with 11972 um2, which missed in the sign-off, trial 163 with 12032 um2, refused by its check, and trial 185 with 12266 um2, which was not checked again. Trial 187 is 1.041 times the first, 1.005 times the second and 0.981 times the last.
 
-Trial 187 has input pairs of four emitters and quads of three, loads 6 um wide and 2.74 um long, DAC units of 1.2 um by 0.5 um, a 53.1 um reference, six supply capacitors of 10 um, bias capacitors of 10 um, and a sign-driver pair of 5 um. Its area is 25% under the 15967 um2 of the hand sizes and 40% under the limit, and it misses the aim of 10,000 um2. Its DAC unit is 1.2 um wide against 2.0 um in the first sizing, with nearly the same reference, so its tails carry about 60% of their current, and its quads carry 0.70 mA an emitter by the hand calculation.
+A clean clone of commit 1fda9e7, with these sizes, failed DRC on 2 cores. The Via1 pad of each drain in the DAC hung 0.17 um above the gate contact pad of its finger, under the 0.18 um Metal1 space of M1.b, in 128 places, because the lines of the bits sit low in fingers of 1.2 um. The study's trials draw no DRC, and no committed sizes before had such short fingers. The DAC's lines now rise together until every pad clears, which made the cell 0.05 um taller, 12044 um2 against the study's 12037 um2.
+
+Trial 187 has input pairs of four emitters and quads of three, loads 6 um wide and 2.74 um long, DAC units of 1.2 um by 0.5 um, a 53.1 um reference, six supply capacitors of 10 um, bias capacitors of 10 um, and a sign-driver pair of 5 um. Its quads carry 0.70 mA an emitter by the hand calculation.
+
+A clean clone of commit bcd2cef, with these sizes, ran .ci/run under ``taskset -c 0,1``. Its sign-off passed DRC, LVS and extraction, and then missed sign_logic_levels, -3.25 dB at hbt_wcs_res_wcs with the logic at 1.08 V against at least -3 dB. Its peak_gain read -2.96 dB there, where the trial had read -1.99 dB on the schematic, 0.97 dB apart against the margin of 0.79 dB, and its ip1db, a stretch row, read -18.84 dBm against at least -15 dBm. The study does not hold sign_logic_levels, because that row runs at another logic level. This was the third attempt, and it failed. The committed sizes went back to those of ``ilisize size``, and ilisize:optimise stands in signoff/pending. A next attempt has to hold the logic-level row in the trial, or a peak_gain margin that covers it, and run DRC on the chosen trial before its sign-off.
+
+The run of commit bcd2cef shared cores 0 and 1 for its first 38 minutes with the faults of an earlier clone that had not been stopped, so its wall time measures nothing, and it was stopped after its spec check.
 
 tests/test_optimise.py runs a short study of two trials at tt and one seed in CI, one trial of the committed sizes at tt and one seed, and two worker processes with a stand-in trial on one journal file. The short study holds one seed rather than none, because every row with samples is held over the seeds and has no figure without one.
 

@@ -1,7 +1,7 @@
 First sizing
 ============
 
-sizes/vector_modulator.toml was the output of ``ilisize size`` from commit 3b20ed3 until the optimiser's sizes replaced it in commit ebdd1ed (design document, section Optimiser), and the optimiser's studies varied these sizes. It replaced the sizes of the hand calculation in the design document (section First sizes), from which it differs in the geometry of nine rppd resistors.
+sizes/vector_modulator.toml is the output of ``ilisize size``, as it was from commit 3b20ed3. The optimiser's studies varied these sizes, and no optimised sizes have signed off yet (design document, section Optimiser). It replaced the sizes of the hand calculation in the design document (section First sizes), from which it differs in the geometry of nine rppd resistors.
 
 ``ilisize size`` (ilisize/size.py) computes the sizes from characterisation/npn13g2.csv and the locked limits and writes them in the form of sizes/vector_modulator.toml, with a first line that names the command. ``make size`` runs it, and no other target depends on it. It writes nothing when the table has a missing column, no rows or no rows of a corner of the limits, or when any check below misses, and it then names each miss. The figures in this section come from ``ilisize size --out build/size/vector_modulator.toml`` with the code of commit f7ccde1.
 

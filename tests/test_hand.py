@@ -19,13 +19,7 @@ def test_rppd_resistance_of_the_load():
     assert hand.rppd_ohm(4.0, 1.6) == pytest.approx(260 * 1.6 / 4.006 + 2 * 8.75)
 
 
-# The hand calculation takes every quad VBE at one value, and for the committed sizes it reads the input pair's
-# collectors at 1.620 V against 1.678 V simulated.
-COLLECTOR_MISS = pytest.mark.xfail(reason="the hand collector voltage reads 58 mV low for the committed sizes, past 50 mV",
-                                   strict=True)
-
-
-@pytest.mark.parametrize("node, tolerance", [("output_v", 0.02), pytest.param("collector_v", 0.05, marks=COLLECTOR_MISS),
+@pytest.mark.parametrize("node, tolerance", [("output_v", 0.02), ("collector_v", 0.05),
                                              ("tail_v", 0.05),
                                              ("bias_v", 0.04), ("logic_v", 0.04), ("sign_high_v", 0.05),
                                              ("sign_low_v", 0.1)])

@@ -106,13 +106,7 @@ def test_command_writes_the_sizes_and_the_summary(folder, capsys):
 
 # predicted against simulated
 
-# The characterisation starts at 0.252 mA at Nx = 4, and the committed DAC puts 0.19 mA into each input device at code
-# 13, so the network refuses to predict the committed sizes there.
-LOW_CURRENT_MISS = pytest.mark.xfail(reason="the committed sizes' code 13 lies below the characterisation table",
-                                     strict=True)
-
-
-@pytest.mark.parametrize("which", [pytest.param("committed", marks=LOW_CURRENT_MISS), "first"])
+@pytest.mark.parametrize("which", ["committed", "first"])
 def test_predicted_gain_at_60_ghz_against_the_schematic(which, first, committed_netlist, table, limits):
     found, folder = first
     design = sizes_module.load(COMMITTED) if which == "committed" else found.sizes
