@@ -926,4 +926,6 @@ A clean clone of commit cf219d8 ran with an empty HOME under ``taskset -c 0,1`` 
    * - whole run
      - 47.7 min
 
+The state table of commit 3b20ed3 meets both limits down to the lowest amplitude code in most samples, so every range run now sweeps all 256 states, which the estimate above puts at about 49.7 min on 2 cores. The tests grew by the real trial of the committed sizes, the layout tests of unequal and short DAC fingers and the split test, about 47 s on two cores by ``pytest --durations`` with a warm PCell cache, while another run used two other cores, of which the trial of the committed sizes took 29 s and the split test 12 s. No clean clone of a commit since cf219d8 ran alone on 2 cores. The run of commit bcd2cef shared its 2 cores with another run (section Optimiser), and a clean clone of the last commit, 2290433, was started on all 8 cores.
+
 The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, 42 CPU-s. The plan's 50 minutes hold with the range runs as the committed table leaves them. With every range run at 16 codes, the 20 runs that stopped after 13 codes would add 960 states, about 230 CPU-s at the cost above, and the run would come to about 49.7 min on 2 cores by that estimate, at the edge of the 50. A clean clone of commit a1b2817, the same benches, with the range stop limits of the clean runs raised as in the run of 33387ff, took 61.7 min under ``taskset -c 0,1``, and the same clone unchanged 60.1 min. Both ran while a third clone used four of the other six cores and a fourth the remaining two, and their sign-off benches took 39.2 and 41.1 min against 29.0 min alone, so they measure the load of the machine as much as the run. A full-sweep run alone on 2 cores was not made. A clean clone of commit cf219d8 with the raised stop limits ran alone on all 8 cores, and every one of its 30 range runs swept all 256 states. It exited 0 in 24.6 min and ended SIGNOFF OPEN, with only safe_operating_area open, all five faults caught and the same figures as the 2-core run, the control range included, 23.01 dB. Its tests took 1.7 min, its benches 10.1 min and its faults 11.8 min.
