@@ -761,7 +761,7 @@ tests/test_optimise.py runs a short study of two trials at tt and one seed in CI
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit a88ca19, with an empty HOME under ``taskset -c 2-7`` on an 8-core machine, while another run used cores 0 and 1. Its last line was SIGNOFF OPEN, with only the row safe_operating_area open. The run took 30.6 min, of which 12.8 min were the benches and 15.7 min the five faults. The run of commit 604092d on all 8 cores, before the safe-operating-area rows, ended SIGNOFF PASS with the same figures for the rows it shared, except ip1db.
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 3b20ed3, the first sizing with the chosen state table, with an empty HOME on all 8 cores. Its sizes differ from the committed ones only in the bias divider, which now draws 0.317 mA against 0.33 mA. Its last line was SIGNOFF FAIL, because the planted fault tail_shrunk could not be drawn (section Layout), and every row but safe_operating_area was met. The earlier sign-offs, of the hand sizes, are in the history of this document.
 
 .. list-table::
    :header-rows: 1
@@ -773,71 +773,71 @@ Sign-off
      - status
    * - phase_rms
      - at most 6 deg
-     - 2.35 deg
-     - tt sample 27
+     - 2.3907 deg
+     - tt sample 2
      - met
    * - gain_rms
      - at most 1 dB
-     - 0.39 dB
-     - tt sample 30
+     - 0.4074 dB
+     - tt sample 23
      - met
    * - peak_gain
      - at least -3 dB
-     - 1.14 dB
+     - 1.1606 dB
      - hbt_wcs_res_wcs
      - met
    * - control_range
      - at least 20 dB
-     - 23.07 dB
-     - tt sample 20
+     - 31.444 dB
+     - tt sample 2
      - met
    * - supply_current
      - at most 15 mA
-     - 9.78 mA
+     - 9.6846 mA
      - hbt_bcs_res_bcs
      - met
    * - core_area
      - at most 20000 um2
-     - 16175 um2
-     - drawn cell
-     - met
-   * - sign_logic_levels
-     - at least -3 dB
-     - 0.95 dB
-     - hbt_wcs_res_wcs, logic at 1.08 V
+     - 16196 um2
+     - the bounding box of vector_modulator
      - met
    * - transition (stretch)
      - at most 15 ns
-     - 0.349 ns
-     - hbt_wcs_res_wcs
-     - met
-   * - safe_operating_area
-     - at least 0%
-     - -5.25%
-     - tt at -40 C, VCE of xqi_quad_3
-     - missed, in signoff/pending
-   * - safe_operating_area_corners
-     - at least 0%
-     - 0.054%
+     - 0.3407 ns
      - hbt_wcs_res_wcs
      - met
    * - ip1db (stretch)
      - at least -15 dBm
-     - -13.72 dBm
+     - -13.933 dBm
      - hbt_bcs_res_wcs
      - met
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
-     - 4.18 deg
-     - hbt_wcs_res_wcs at 125 C
+     - 4.1641 deg
+     - hbt_wcs_res_wcs temp=125
      - met
    * - band (stretch)
      - at most 6 deg
-     - 2.41 deg
+     - 2.3403 deg
+     - hbt_wcs_res_wcs
+     - met
+   * - sign_logic_levels
+     - at least -3 dB
+     - 0.9687 dB
+     - hbt_wcs_res_wcs logic_high=1.08
+     - met
+   * - safe_operating_area
+     - at least 0 %
+     - -5.2309 %
+     - tt temp=-40
+     - missed, in signoff/pending
+   * - safe_operating_area_corners
+     - at least 0 %
+     - 0.0618 %
      - hbt_wcs_res_wcs
      - met
 
-DRC, LVS and extraction pass. All five faults are caught. tail_shrunk reads gain_rms of 1.28 to 1.72 dB and iq_sense_inverted phase_rms of 104 to 106 deg, dac_bit_weight and dac_switch_miswired take control_range to 1.8 to 6.7 dB, and load_resistor_open fails LVS. In the run of commit 604092d the compression bench, then with a window of two carrier periods, measured no ip1db at the two hbt_wcs corners.
+The other four faults were caught. iq_sense_inverted read phase_rms of 104.0 to 106.0 deg, dac_bit_weight and dac_switch_miswired took control_range to 1.8 to 6.7 dB, and load_resistor_open failed LVS.
 
 The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1 of 30 samples (6.03 deg) and gave a control range of at most 12.1 dB in the run of commit 55c1161. The refined table of section State table removes the deterministic errors of each VGA, so the margins above are left for corners and mismatch, which the table never sees.
 
