@@ -846,7 +846,8 @@ def _size(table, limits, bits, unit_width, density):
 def thin_divider_current():
     """The most current at tt that the divider may draw so that its branch of VDD stays within the router's thin limit
     at the lowest rppd sheet resistance, with the layout's margin. A wider branch needs a path three tracks wide into
-    the bias block, which the router could not find in most sizes of the first optimiser study."""
+    the bias block, which the router could not find in 19 of the first 25 trials of a study of the sizes of commit
+    3b20ed3."""
     from . import layout
     rise = hand.RPPD_SHEET["typ"] / min(hand.RPPD_SHEET.values())
     return THIN_SHARE * layout.thin_current() * 1e-3 / (layout.MARGIN * rise)
