@@ -761,7 +761,7 @@ tests/test_optimise.py runs a short study of two trials at tt and one seed in CI
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 3b20ed3, the first sizing with the chosen state table, with an empty HOME on all 8 cores. Its sizes differ from the committed ones only in the bias divider, which now draws 0.317 mA against 0.33 mA. Its last line was SIGNOFF FAIL, because the planted fault tail_shrunk could not be drawn (section Layout), and every row but safe_operating_area was met. The earlier sign-offs, of the hand sizes, are in the history of this document.
+``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 2290433, the first sizing with the chosen state table, with an empty HOME on all 8 cores. Its spec check ended OPEN in 617 s, with every row met but safe_operating_area, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -773,27 +773,27 @@ Sign-off
      - status
    * - phase_rms
      - at most 6 deg
-     - 2.3907 deg
+     - 2.3469 deg
      - tt sample 2
      - met
    * - gain_rms
      - at most 1 dB
-     - 0.4074 dB
+     - 0.4012 dB
      - tt sample 23
      - met
    * - peak_gain
      - at least -3 dB
-     - 1.1606 dB
+     - 1.179 dB
      - hbt_wcs_res_wcs
      - met
    * - control_range
      - at least 20 dB
-     - 31.444 dB
-     - tt sample 2
+     - 31.305 dB
+     - tt sample 12
      - met
    * - supply_current
      - at most 15 mA
-     - 9.6846 mA
+     - 9.6843 mA
      - hbt_bcs_res_bcs
      - met
    * - core_area
@@ -803,41 +803,41 @@ Sign-off
      - met
    * - transition (stretch)
      - at most 15 ns
-     - 0.3407 ns
+     - 0.3414 ns
      - hbt_wcs_res_wcs
      - met
    * - ip1db (stretch)
      - at least -15 dBm
-     - -13.933 dBm
+     - -13.932 dBm
      - hbt_bcs_res_wcs
      - met
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
-     - 4.1641 deg
+     - 4.1162 deg
      - hbt_wcs_res_wcs temp=125
      - met
    * - band (stretch)
      - at most 6 deg
-     - 2.3403 deg
+     - 2.2911 deg
      - hbt_wcs_res_wcs
      - met
    * - sign_logic_levels
      - at least -3 dB
-     - 0.9687 dB
+     - 0.987 dB
      - hbt_wcs_res_wcs logic_high=1.08
      - met
    * - safe_operating_area
      - at least 0 %
-     - -5.2309 %
+     - -4.9326 %
      - tt temp=-40
      - missed, in signoff/pending
    * - safe_operating_area_corners
      - at least 0 %
-     - 0.0618 %
+     - 0.0616 %
      - hbt_wcs_res_wcs
      - met
 
-The other four faults were caught. iq_sense_inverted read phase_rms of 104.0 to 106.0 deg, dac_bit_weight and dac_switch_miswired took control_range to 1.8 to 6.7 dB, and load_resistor_open failed LVS.
+The run of commit 3b20ed3, the same sizes with a bias divider of 0.33 mA, read phase_rms of 2.391 deg, a control range of 31.44 dB, a peak_gain of 1.161 dB and a margin of -5.23% at tt and -40 C, and ended SIGNOFF FAIL only because the planted fault tail_shrunk could not be drawn then (section Layout). In that run the other four faults were caught. iq_sense_inverted read phase_rms of 104.0 to 106.0 deg, dac_bit_weight and dac_switch_miswired took control_range to 1.8 to 6.7 dB, and load_resistor_open failed LVS.
 
 The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1 of 30 samples (6.03 deg) and gave a control range of at most 12.1 dB in the run of commit 55c1161. The refined table of section State table removes the deterministic errors of each VGA, so the margins above are left for corners and mismatch, which the table never sees.
 
@@ -926,6 +926,6 @@ A clean clone of commit cf219d8 ran with an empty HOME under ``taskset -c 0,1`` 
    * - whole run
      - 47.7 min
 
-The state table of commit 3b20ed3 meets both limits down to the lowest amplitude code in most samples, so every range run now sweeps all 256 states, which the estimate above puts at about 49.7 min on 2 cores. The tests grew by the real trial of the committed sizes, the layout tests of unequal and short DAC fingers and the split test, about 47 s on two cores by ``pytest --durations`` with a warm PCell cache, while another run used two other cores, of which the trial of the committed sizes took 29 s and the split test 12 s. No clean clone of a commit since cf219d8 ran alone on 2 cores. The run of commit bcd2cef shared its 2 cores with another run (section Optimiser), and a clean clone of the last commit, 2290433, was started on all 8 cores.
+The state table of commit 3b20ed3 meets both limits down to the lowest amplitude code in most samples, so every range run now sweeps all 256 states, which the estimate above puts at about 49.7 min on 2 cores. The tests grew by the real trial of the committed sizes, the layout tests of unequal and short DAC fingers and the split test, about 47 s on two cores by ``pytest --durations`` with a warm PCell cache, while another run used two other cores, of which the trial of the committed sizes took 29 s and the split test 12 s. No clean clone of a commit since cf219d8 ran alone on 2 cores. The run of commit bcd2cef shared its 2 cores with another run (section Optimiser), and a clean clone of commit 2290433 ran on all 8 cores. Its tests took 3.6 min there and its spec check 617 s, and its faults were still running when this was written, so its last line and its wall time are not known.
 
 The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, 42 CPU-s. The plan's 50 minutes hold with the range runs as the committed table leaves them. With every range run at 16 codes, the 20 runs that stopped after 13 codes would add 960 states, about 230 CPU-s at the cost above, and the run would come to about 49.7 min on 2 cores by that estimate, at the edge of the 50. A clean clone of commit a1b2817, the same benches, with the range stop limits of the clean runs raised as in the run of 33387ff, took 61.7 min under ``taskset -c 0,1``, and the same clone unchanged 60.1 min. Both ran while a third clone used four of the other six cores and a fourth the remaining two, and their sign-off benches took 39.2 and 41.1 min against 29.0 min alone, so they measure the load of the machine as much as the run. A full-sweep run alone on 2 cores was not made. A clean clone of commit cf219d8 with the raised stop limits ran alone on all 8 cores, and every one of its 30 range runs swept all 256 states. It exited 0 in 24.6 min and ended SIGNOFF OPEN, with only safe_operating_area open, all five faults caught and the same figures as the 2-core run, the control range included, 23.01 dB. Its tests took 1.7 min, its benches 10.1 min and its faults 11.8 min.
