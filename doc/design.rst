@@ -374,6 +374,77 @@ Every wire that carries a large DC current is sized from the current limits of t
 
 The nets are routed on a grid of Metal3 and Metal4 tracks at a pitch of 0.65 um, with a column on x = 0, so that each Q net copies the mirror image of its I net. A pin whose current is at most 0.4 mA, the limit of one Via2, one Via3 and a wire of one track, lands with one via, and a heavier pin needs a path three tracks wide. The grid spans the wider half of the cell on both sides, and its columns past the narrower half are blocked. It once spanned the narrower half, so with an I DAC of 1 um units, the sizes of the planted fault tail_shrunk, the pull-down at the edge of the wider Q half held no node and the layout failed. The committed sizes draw the same GDS either way, shape for shape.
 
+RF wiring
+~~~~~~~~~
+
+The RF paths are drawn by their own stage, ilisize/layout/rf.py, before the router runs, so that each is short, rich in cuts and symmetric by construction. All six RF ports stand on the top edge on TopMetal1, with their pins and labels at the edge. OUTP and OUTN sit on either side of the mirror axis, and each input pair above its devices.
+
+Each input device has a feed column 3 um wide beside its collector and emitter, as tall as the device, which carries an array of cuts at every layer from Metal1 to TopMetal1. The base pin runs on into the column in Metal1 and Metal2. A TopMetal1 line as wide as the column rises from it to the top edge. The P and N devices stand side by side in one row, so their feeds are translated copies and the two lines have the same length.
+
+Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The bridges keep Metal4 off the tracks beneath them, because Metal4 over Metal3 couples about three times as much as Metal5.
+
+OUTP and OUTN are TopMetal1 lines 6 um wide whose inner edges keep the 1.64 um TopMetal1 space about the mirror axis. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide, runs over the whole of its outermost collectors and is doubled in Metal4 wherever no collector link crosses it. The loads keep the wiring of section Layout.
+
+The generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm, and one in which a TopMetal1 or Metal5 shape of an RF net comes within the layer's space of another net. The resistances use the typical sheet resistances of the IHP SG13G2 open source Process Specification (Rev. 1.2, section 2.13), 110 mOhm per square for Metal1, 88 for Metal2 to Metal5 and 18 for TopMetal1, and its resistances per cut (section 2.14), 9 Ohm for Via1 to Via4 and 2.2 Ohm for TopVia1. The TopVia1 and TopMetal1 rules come from the IHP SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.21 and 5.22). ``ilisize rf`` prints every RF path with its wires, cuts and resistance.
+
+The table gives each RF path before and after. Before is the generator of commit f85c3c3, whose router drew the paths, measured from its routes and planned shapes. After is ``ilisize rf`` on the commit that drew the paths in their own stage (RF_COMMIT). A path ends where its wire reaches the device's terminal. For the old paths that is the Metal2 landing, so the terminal's own Via1 is left out there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - before, f85c3c3
+     - Ohm
+     - after
+     - Ohm
+   * - INIP to qi_pair_p base
+     - Metal3 52.6 um by 0.3 um, one Via2
+     - 24.43
+     - TopMetal1 21.25 um by 3 um, TopVia1 x21, Via4, Via3, Via2 and Via1 x98 each, Metal1 0.2 um
+     - 0.689
+   * - ININ to qi_pair_n base
+     - Metal3 39.6 um by 0.3 um, one Via2
+     - 20.62
+     - as INIP
+     - 0.689
+   * - INQP and INQN to their bases
+     - as INIP and ININ
+     - 24.43, 20.62
+     - as INIP
+     - 0.689
+   * - i_collector_p to qi_quad_1 and qi_quad_2
+     - Metal4 2.6 um by 1.94 um, then Metal5 bridge, 8.0 and 16.6 um
+     - 1.17, 3.06
+     - Via1 to Via4 x72 each, Metal5 column 10.4 um by 3 um, 3.7 um across, 4.3 um of bridge, Via4 to Via2 x27 each
+     - 2.015, 2.015
+   * - i_collector_n to qi_quad_4 and qi_quad_3
+     - Metal4 3.9 um by 1.94 um, then Metal5 bridge, 11.7 and 20.3 um
+     - 1.36, 3.25
+     - as i_collector_p
+     - 2.015, 2.015
+   * - OUTP to r_load_p
+     - Metal4 3.25 um by 0.3 um with one Via3 at each end, Metal3 track
+     - 19.59
+     - TopMetal1 8.0 um by 6 um, TopVia1 x18, Via4 x98, Via3 x56, Metal3 track, Via2 x33
+     - 0.725
+   * - OUTP to its farthest collector
+     - as above, to qq_quad_3
+     - 21.06
+     - as above, 24 um of track, Via2 x27, Via1 x36, to qq_quad_3
+     - 1.802
+   * - OUTN to r_load_n
+     - Metal4 8.45 um by 0.3 um with one Via3 at each end, Metal3 track, Metal2 stub
+     - 21.03
+     - as OUTP, with 10.2 um of TopMetal1
+     - 0.732
+   * - OUTN to its farthest collector
+     - as above, to qi_quad_4
+     - 22.36
+     - as OUTP, to qi_quad_4
+     - 1.809
+
+The Q collector links read as the I ones in both columns. Before, the review's measurements of the same commit differ by up to 0.7 um in length, because they start and end the paths elsewhere. tests/test_rf_gds.py measures two of the paths on the GDS with KLayout's resistance extraction over Metal1 to TopMetal1, and reads 0.697 Ohm from INIP to the base of qi_pair_p and 1.625 Ohm from OUTP to the collector of qi_quad_3, within 1.2% of the generator's figures. tests/test_rf.py holds the INIP path to a hand calculation of its wires and cuts.
+
 Benches
 -------
 

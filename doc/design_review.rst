@@ -107,7 +107,7 @@ Review of the plan changes after the first sign-off
      - Load resistors that straddle the midline send OUTP to one edge and OUTN to the other.
      - minor
      - One edge for each differential pair, and RF routes kept out of the DAC arrays and the decoupling.
-     - Not built yet (step layout stages, with a test that no RF wire overlaps a DAC array or the decoupling).
+     - All six RF ports stand on the top edge, OUTP and OUTN beside the mirror axis and each input pair above its devices. tests/test_rf.py holds that no metal of an RF net overlaps a DAC array or a decoupling capacitor.
    * - 13
      - DAC faults are seen only by control_range
      - I DAC bit 3 sources at twice their width, and Q DAC bit 2 switch with drain and gate exchanged, each moved only the control range.
@@ -157,10 +157,36 @@ Layout and code review after the first sign-off
      - INIP runs 75.4 um and ININ 62.6 um on 0.3 um Metal3, about 25 and 21 Ohm of base resistance that the extraction leaves out.
      - serious
      - Ports at their devices, equal and wide P and N lines, and the project's own extracted netlist with the wire resistance at the device terminals.
-     - Not built yet (steps layout stages and own extracted netlist).
+     - Each input is now a TopMetal1 line 3 um wide from the top edge to a column of stacked cut arrays beside its base, 0.69 Ohm by ``ilisize rf``, the same for P and N. tests/test_rf.py compares the drawn lines of each pair and holds every port path under 2 Ohm. The own extracted netlist is not built yet.
    * - 19
      - The sign states see different collector links
      - i_collector_p reaches its two quads over 8.7 and 17.2 um, so the two signs differ in gain.
      - serious
      - Each pair collector equally far from both of its quads.
-     - Not built yet (step layout stages).
+     - Each collector rises on Metal5 and joins the emitter bridge of its quads at the bridge's middle, halfway between the two emitters. tests/test_rf.py holds the two paths of each collector to the same wires and cuts.
+
+Third review, after the first sizing and the first optimiser studies
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 20
+     - Single cuts and thin lines on every RF path, unseen by the sign-off
+     - Each output pin reached its summing track through a 0.3 um Metal4 wire with one Via3 at each end, 19.6 to 22.4 Ohm, and each input ran 40 to 53 um of 0.3 um Metal3 through one Via2, 20.6 to 24.4 Ohm, on the generator of commit f85c3c3.
+     - serious
+     - Every layer change on an RF net carries an array of cuts, the ports stand at their devices on the top edge, and the generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm by the kit's typical sheet and cut resistances.
+     - tests/test_rf.py holds every RF layer change to at least four cuts and every port path under 2 Ohm, and a single TopVia1 planted in a copy (tests/cases/rf_single_top_via.patch) is refused. The RF net table of the design document gives each path before and after.
+   * - 21
+     - P and N paths differ
+     - The P input was 12.7 um and 3.8 Ohm longer than the N input in both VGAs, and the OUTN paths of the I VGA were 16 um longer than its OUTP paths.
+     - serious
+     - The P and N lines of each pair are drawn as translated or mirrored copies of one another, with the same layers, widths, lengths and cuts, and the I and Q halves as mirror images.
+     - tests/test_rf.py compares the drawn RF shapes and cut counts of P with N and of I with Q, and a P input line 1% longer planted in a copy (tests/cases/rf_p_line_longer.patch) fails it. The symmetry check of its own issue is not built yet.

@@ -27,6 +27,13 @@ def layout(arguments):
     print(f"{arguments.out}: {outline['width']:g} um by {outline['height']:g} um, {outline['area']:g} um2")
 
 
+def rf(arguments):
+    from . import kit, layout as layout_module, sizes as sizes_module
+    kit.root()
+    drawing = layout_module.build(sizes_module.load(arguments.sizes))[3]
+    print(layout_module.rf.table_text(drawing))
+
+
 def characterise(arguments):
     from . import characterise as module
     command = "ilisize characterise"
@@ -97,6 +104,9 @@ def main(argv=None):
     step.add_argument("--sizes", default=SIZES)
     step.add_argument("--out", default=f"build/gds/{CELL}.gds")
     step.set_defaults(run=layout)
+    step = steps.add_parser("rf", help="print every RF path of the drawn cell with its wires, cuts and resistance")
+    step.add_argument("--sizes", default=SIZES)
+    step.set_defaults(run=rf)
     step = steps.add_parser("characterise", help="sweep npn13G2 collector current and write fT and fmax against current density")
     step.add_argument("--corner", action="append", help="a corner of the limits file, repeated for more (default all)")
     step.add_argument("--nx", type=int, action="append", help="emitter count, repeated for more (default 1, 2 and 4)")

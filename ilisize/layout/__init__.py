@@ -6,4 +6,5 @@ from .parts import draw_pcells, pcell_job
 from .placement import floorplan, plan
 from .router import Pin, Router
 from .wiring import instantiate
+from . import rf
 from .writer import build, write

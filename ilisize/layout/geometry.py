@@ -16,8 +16,8 @@ METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 BOUNDARY = (189, 4)
-PIN = {3: (30, 2), 4: (50, 2)}
-TEXT = {3: (30, 25), 4: (50, 25)}
+PIN = {3: (30, 2), 4: (50, 2), 6: (126, 2)}
+TEXT = {3: (30, 25), 4: (50, 25), 6: (126, 25)}
 LEF_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4", METAL5: "Metal5",
              TOPMETAL1: "TopMetal1", VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1"}
 

@@ -13,7 +13,7 @@ from ..errors import IlisizeError
 from .currents import pin_currents
 from .geometry import (BIPOLAR_GAP, CONT, GAP, GATPOLY, GRID, LANDING, METAL1, METAL2, METAL4, METAL5, TOPMETAL1,
                        TOPVIA1, VIA1, VIA4, Transform, centred, checked_vias, current_limits, overlap, snap,
-                       translation, via_column, via_row)
+                       translation, via_array, via_column, via_row)
 
 ROOT = Path(__file__).resolve().parents[2]
 DEVICES = ROOT / "build" / "devices"
@@ -48,6 +48,8 @@ class Part:
     claims: list = dataclasses.field(default_factory=list)
     planned: set = dataclasses.field(default_factory=set)
     units: list = dataclasses.field(default_factory=list)
+    feed: tuple = None
+    terminals: dict = dataclasses.field(default_factory=dict)
 
 
 def pcell_key(model, parameters):
@@ -160,12 +162,26 @@ NPN_EMITTER_Y = (-0.785, 0.77)
 # An output track keeps this far from the emitter patch beside it. Moving it out from the least spacing,
 # 0.24 um, took about 1 fF off each output in the extracted netlist.
 TRACK_OFFSET = 0.63
+# An input device's base is fed through a column of stacked cut arrays beside its collector and emitter, FEED_SPACE
+# clear of them by the wide-metal spacing, FEED_WIDTH wide and as tall as the device.
+FEED_SPACE = 0.245
+FEED_WIDTH = 3.0
+
+
+def fed(device):
+    """Whether the device's base is an RF input of the cell, fed from above by the RF stage."""
+    return device.model == "npn13G2" and device.pins["b"].startswith("IN")
 
 
 def npn_part(device, library=None, flows=None):
     nx = device.parameters["Nx"]
     pitch = 1.85
-    footprint = (-3.35, NPN_FOOTPRINT_Y[0], 3.35 + pitch * (nx - 1), NPN_FOOTPRINT_Y[1])
+    right = 3.35 + pitch * (nx - 1)
+    feed = (snap(right - 2.425 + FEED_SPACE), NPN_FOOTPRINT_Y[0] + 0.13, snap(right - 2.425 + FEED_SPACE + FEED_WIDTH),
+            NPN_FOOTPRINT_Y[1] - 0.08)
+    if fed(device):
+        right = feed[2] + 0.05
+    footprint = (-3.35, NPN_FOOTPRINT_Y[0], right, NPN_FOOTPRINT_Y[1])
     part = Part(device.name, footprint, nets=dict(device.pins), gap=BIPOLAR_GAP,
                 needs=[(device.model, device.parameters)], currents=pin_currents(device, flows) if flows else {})
     if library is None:
@@ -188,8 +204,17 @@ def npn_part(device, library=None, flows=None):
     part.shapes += via_row(VIA1, base[0], base[2], y)
     part.landings["b"] = [(2, (base[0], base[3] - LANDING, base[2], base[3]))]
     part.landings["e"] = [(2, emitter)]
+    part.terminals = {"c": (METAL1, collector), "b": (METAL1, base), "e": (METAL2, emitter)}
     for _, box in part.landings["c"] + part.landings["b"]:
         part.shapes.append((METAL2, box))
+    if fed(device):
+        if feed[0] < max(collector[2], emitter[2]) + FEED_SPACE - 1e-9:
+            raise IlisizeError(f"{device.name}: the npn13G2 PCell no longer leaves room for the base feed")
+        # the base pin and its landing run on into the feed column
+        part.shapes.append((METAL1, (base[2] - 0.2, base[1], feed[0] + 0.2, base[3])))
+        part.shapes.append((METAL2, (base[0], base[3] - LANDING, feed[0] + 0.2, base[3])))
+        part.shapes += [(METAL1, feed), (METAL2, feed)] + via_array(VIA1, feed)
+        part.feed = feed
     return part
 
 

@@ -119,12 +119,14 @@ def plan(design, flows, library=None, dac_rows=None):
         upper_quads = [part(f"q{path}_quad_2"), part(f"q{path}_quad_3")]
         lower_quads = [part(f"q{path}_quad_1"), part(f"q{path}_quad_4")]
         for quad in upper_quads + lower_quads:
-            quad.planned = {"c"}
+            quad.planned = {"c", "e"}
         quad_height = row_height(upper_quads)
         upper, _ = floor.row(upper_quads, load_half, -quad_height, orientations=[FLIP_V, FLIP_V])
         lower, _ = floor.row(lower_quads, load_half, -2 * quad_height - BIPOLAR_GAP)
         v = -2 * quad_height - 2 * BIPOLAR_GAP
         pair = [part(f"q{path}_pair_p"), part(f"q{path}_pair_n")]
+        for device in pair:
+            device.planned = {"b", "c"}
         v -= row_height(pair)
         pair_width, _ = floor.row(pair, load_half, v)
         v -= GAP + 1.2
@@ -205,12 +207,17 @@ def plan(design, flows, library=None, dac_rows=None):
     return placed, outline
 
 
+# An output track is never narrower than this, so that the path from an output port to its farthest collector stays
+# under the 2 Ohm of an RF path when the DAC currents are small.
+TRACK_WIDTH = 2.0
+
+
 def output_track_y(row_bottom, flows, upper):
     """The y range of the output track along a quad row whose footprint starts at row_bottom.
 
     The track runs over the collector landings, TRACK_OFFSET clear of the emitter patches.
     """
-    width = wire_width(max(flows.side("i"), flows.side("q")), METAL3)
+    width = wire_width(max(flows.side("i"), flows.side("q")), METAL3, least=TRACK_WIDTH)
     if upper:
         edge = row_bottom + NPN_FOOTPRINT_Y[1] - NPN_EMITTER_Y[1]
         return (snap(edge - TRACK_OFFSET - width), snap(edge - TRACK_OFFSET))

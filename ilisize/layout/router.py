@@ -168,13 +168,6 @@ class Router:
             if self.owner[level, i, j] == -1:
                 self.owner[level, i, j] = -2
 
-    def keep(self, net, level, box):
-        """Leaves the free nodes of a box to one net."""
-        number = self.index(net)
-        for i, j in self.nodes_in(box):
-            if self.owner[level, i, j] == -1:
-                self.owner[level, i, j] = number
-
     def pin(self, net, layer, box, name, current=0.0):
         """A landing: on Metal2 it is reached by a via at a Metal3 node, or through a patch when one via is too few."""
         number = self.index(net)

@@ -1,20 +1,17 @@
 import gdstk
 
 from ..errors import IlisizeError
-from .geometry import (METAL2, METAL3, METAL4, METAL5, PAD, PIN, RING, TEXT, VIA2, VIA3, VIA4, centred, checked_vias,
-                       current_limits, grown, inside, overlap, snap, snap_up, union, via_array, via_side, wire_width)
+from .geometry import (METAL2, METAL3, METAL4, PAD, PIN, TEXT, VIA2, VIA3, centred, checked_vias,
+                       current_limits, inside, overlap, snap, snap_up, via_array, via_side, wire_width)
 from .placement import output_track_y
 from .router import Pin
 
-PORT_SIDES = {"OUTP": "top", "OUTN": "top"}
 # ports drawn on their planned wiring rather than placed on an edge by the router
 SUPPLIES = ("VDD", "VSS")
 
 
 def port_side(name):
-    if name in PORT_SIDES:
-        return PORT_SIDES[name]
-    if name.startswith(("DI", "INI")) or name == "SI":
+    if name.startswith("DI") or name == "SI":
         return "left"
     return "right"
 
@@ -88,13 +85,8 @@ def output_wiring(placed, router, pins, flows, outline, top):
         row_bottom = min(item.box()[1] for item in members)
         low, high = output_track_y(row_bottom, flows, upper=flipped)
         side = max(flows.side("i"), flows.side("q"))
-        # the track reaches only as far into the outermost landings as its vias need
-        outermost = max((box for box in landings if box[0] > 0), key=lambda box: box[0])
-        rows = (max(low, outermost[1]), min(high, outermost[3]))
-        reach = 0.31
-        while len(via_array(VIA2, (0, rows[0], reach, rows[1]))) * current_limits()[VIA2] < side:
-            reach = snap(reach + 0.1)
-        end = snap(outermost[0] + reach)
+        # the track runs over the whole of the outermost landings, so that every collector gets the same cuts
+        end = max(box[2] for box in landings)
         track = (-end, low, end, high)
         if track[3] - track[1] < wire_width(side, METAL3) - 1e-9:
             raise IlisizeError(f"the {net} track is too narrow for {side:.2f} mA")
@@ -106,29 +98,10 @@ def output_wiring(placed, router, pins, flows, outline, top):
                 raise IlisizeError(f"{item.part.name}: the {net} track misses its collector")
             add_shapes(top, checked_vias(VIA2, crossing, side, f"{item.part.name} collector"))
         drop(pins, net, {f"{item.part.name}.c" for item in members})
-    # No other net runs between the two tracks or over them. Metal4 over both is left to the net of the lower
-    # track, so that its port wire can cross the upper track on its way down.
+    # No other net runs between the two tracks. The RF stage draws the port plates there and straps each track
+    # with Metal4.
     low, high = sorted((tracks["OUTP"], tracks["OUTN"]), key=lambda box: box[1])
     router.block(0, (low[0], low[3], low[2], high[1]))
-    router.keep(next(net for net, track in tracks.items() if track == low), 1, grown(union([low, high]), RING))
-    # The two quads on one emitter net stand in one column, one per row. A Metal5 bridge joins their emitters
-    # over both tracks, since by the kit's extraction rules Metal4 over Metal3 couples about three times as much.
-    for item in quads:
-        box = item.transform.box(item.part.landings["e"][0][1])
-        if box[1] < low[1]:
-            continue
-        net = item.part.nets["e"]
-        other = next(one for one in quads if one is not item and one.part.nets["e"] == net
-                     and abs(one.transform.box(one.part.landings["e"][0][1])[0] - box[0]) < 1e-6)
-        below = other.transform.box(other.part.landings["e"][0][1])
-        current = max(item.part.currents["e"], other.part.currents["e"])
-        width = max(wire_width(current, METAL5), via_side(current, VIA4))
-        middle = snap((box[0] + box[2]) / 2)
-        add_shapes(top, [(METAL5, (middle - width / 2, below[1], middle + width / 2, box[3]))])
-        for end in (box, below):
-            add_shapes(top, checked_vias(VIA4, overlap(end, (middle - width / 2, end[1], middle + width / 2, end[3])),
-                                      current, f"{item.part.name} emitter bridge"))
-        drop(pins, net, {f"{item.part.name}.e"})
     supply = []
     for name in ("r_load_p", "r_load_n"):
         item = items[name]
@@ -155,6 +128,7 @@ def output_wiring(placed, router, pins, flows, outline, top):
     top.add(gdstk.rectangle(bar[:2], bar[2:], layer=PIN[3][0], datatype=PIN[3][1]))
     label = (snap((bar[0] + bar[2]) / 2), snap(bar[3] - 0.5))
     top.add(gdstk.Label("VDD", label, layer=TEXT[3][0], texttype=TEXT[3][1]))
+    return tracks
 
 
 def supply_wiring(placed, router, pins, flows, outline, top):
@@ -218,12 +192,13 @@ def mirrored_from(net):
     return None
 
 
-def place_ports(design, router, pins):
-    """Puts each port on a Metal3 node one track inside the cell edge, near its net's wiring."""
+def place_ports(design, router, pins, drawn=()):
+    """Puts each port that is not drawn already on a Metal3 node one track inside the cell edge, near its net's
+    wiring."""
     ports = {}
     taken = {(node[1], node[2]) for net_pins in pins.values() for pin in net_pins for node in pin.nodes}
     for name in design.ports:
-        if name in SUPPLIES:
+        if name in SUPPLIES or name in drawn:
             continue
         side = port_side(name)
         centres = [node for pin in pins.get(name, []) for node in pin.nodes] or sorted(router.metal.get(name, ()))

@@ -5,9 +5,10 @@ import gdstk
 from .. import CELL, circuit, sizes as sizes_module
 from ..errors import IlisizeError
 from .currents import currents, net_currents
-from .geometry import BOUNDARY
+from .geometry import BOUNDARY, METAL5
 from .parts import ROOT, Library, draw_pcells, pcell_job
 from .placement import plan
+from .rf import Drawing, check_paths, collector_links, input_feeds, output_feeds
 from .router import Router
 from .wiring import draw_wiring, instantiate, mirrored_from, output_wiring, place_ports, route_order, supply_wiring
 
@@ -15,7 +16,8 @@ GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 
 
 def build(sizes):
-    """The cell as gdstk cells; raises IlisizeError when a device or a net can't be drawn."""
+    """The cell as gdstk cells, its outline and its RF wiring; raises IlisizeError when a device or a net can't be
+    drawn."""
     design = circuit.build(sizes)
     flows = currents(sizes)
     placed, outline = plan(design, flows)
@@ -26,9 +28,17 @@ def build(sizes):
     top = gdstk.Cell(CELL)
     router = Router(outline)
     cells, pins = instantiate(placed, top, router)
-    output_wiring(placed, router, pins, flows, outline, top)
+    tracks = output_wiring(placed, router, pins, flows, outline, top)
+    rf = Drawing(top, router, placed)
+    router.rf = rf
+    input_feeds(rf, placed, outline)
+    collector_links(rf, placed, flows)
+    bridges = [box for net, layer, box in rf.shapes if layer == METAL5 and net.endswith(("collector_p", "collector_n"))]
+    output_feeds(rf, placed, tracks, bridges, outline, flows)
+    rf.check_spacing()
+    check_paths(rf)
     supply_wiring(placed, router, pins, flows, outline, top)
-    ports = place_ports(design, router, pins)
+    ports = place_ports(design, router, pins, rf.ports)
     for net_pins in pins.values():
         for pin in net_pins:
             if pin.layer == 2:
@@ -44,7 +54,7 @@ def build(sizes):
             raise IlisizeError(f"net {net} can't be routed: {problem}")
     draw_wiring(router, order, ports, top)
     top.add(gdstk.rectangle(outline[:2], outline[2:], layer=BOUNDARY[0], datatype=BOUNDARY[1]))
-    return top, cells, outline
+    return top, cells, outline, rf
 
 
 def write(sizes_path, gds_path=GDS):
@@ -53,7 +63,7 @@ def write(sizes_path, gds_path=GDS):
     # a failed build leaves no GDS behind, so that a stale one is never signed off
     gds_path.unlink(missing_ok=True)
     sizes = sizes_module.load(sizes_path)
-    top, cells, outline = build(sizes)
+    top, cells, outline, _ = build(sizes)
     library = gdstk.Library(CELL, unit=1e-6, precision=1e-9)
     library.add(top, *cells)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
