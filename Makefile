@@ -7,7 +7,7 @@ CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
 SOURCES := $(wildcard ilisize/*.py ilisize/layout/*.py) pyproject.toml
 
-.PHONY: all netlist layout table characterise size optimise signoff test clean
+.PHONY: all netlist layout extract table characterise size optimise signoff inductance symmetry test clean
 
 all: signoff
 
@@ -26,6 +26,12 @@ cells/$(CELL).spice: $(SIZES) $(SOURCES) $(VENV)/installed
 
 build/gds/$(CELL).gds: $(SIZES) $(SOURCES) $(VENV)/installed
 	$(ILISIZE) layout --sizes $(SIZES) --out $@
+
+extract: build/extracted/$(CELL)_rc.spice
+
+# Magic's netlist from signoff extract, with the drawn wire resistance, and a second with the inductance as well
+build/extracted/$(CELL)_rc.spice: cells/$(CELL).spice build/gds/$(CELL).gds
+	$(ILISIZE) extract --sizes $(SIZES) --out $@ --inductance build/extracted/$(CELL)_rlc.spice
 
 # The state table is its own step and never a prerequisite, so a build never refits it.
 table: $(VENV)/installed
@@ -53,8 +59,16 @@ optimise: $(VENV)/installed
 	$(ILISIZE) optimise run --study $(CELL)_random --sampler random --trials $(OPTIMISE_TRIALS)
 	$(ILISIZE) optimise report --studies $(CELL)_tpe $(CELL)_random
 
-signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/table/$(CELL)_states.csv
+signoff: cells/$(CELL).spice build/gds/$(CELL).gds build/extracted/$(CELL)_rc.spice build/table/$(CELL)_states.csv
 	signoff run signoff/$(CELL).toml
+
+# The sign-off takes no inductor in an extracted netlist, so the netlist with the wire inductance runs through the
+# states and range benches here.
+inductance: build/extracted/$(CELL)_rc.spice
+	$(ILISIZE) check inductance --netlist build/extracted/$(CELL)_rlc.spice
+
+symmetry: cells/$(CELL).spice build/gds/$(CELL).gds
+	$(ILISIZE) check symmetry --netlist cells/$(CELL).spice --gds build/gds/$(CELL).gds
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

@@ -383,7 +383,7 @@ Each input device has a feed column 3 um wide beside its collector and emitter, 
 
 Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The bridges keep Metal4 off the tracks beneath them, because Metal4 over Metal3 couples about three times as much as Metal5.
 
-OUTP and OUTN are TopMetal1 lines 6 um wide whose inner edges keep the 1.64 um TopMetal1 space about the mirror axis. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide, runs over the whole of its outermost collectors and is doubled in Metal4 wherever no collector link crosses it. The loads keep the wiring of section Layout.
+OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors. It is doubled in Metal4 wherever no collector link crosses either track and away from both plates, because Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. The loads keep the wiring of section Layout.
 
 The generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm, and one in which a TopMetal1 or Metal5 shape of an RF net comes within the layer's space of another net. The resistances use the typical sheet resistances of the IHP SG13G2 open source Process Specification (Rev. 1.2, section 2.13), 110 mOhm per square for Metal1, 88 for Metal2 to Metal5 and 18 for TopMetal1, and its resistances per cut (section 2.14), 9 Ohm for Via1 to Via4 and 2.2 Ohm for TopVia1. The TopVia1 and TopMetal1 rules come from the IHP SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.21 and 5.22). ``ilisize rf`` prints every RF path with its wires, cuts and resistance.
 
@@ -426,22 +426,22 @@ The table gives each RF path before and after. Before is the generator of commit
      - Metal4 3.25 um by 0.3 um with one Via3 at each end, Metal3 track
      - 19.59
      - TopMetal1 8.0 um by 6 um, TopVia1 x18, Via4 x98, Via3 x56, Metal3 track, Via2 x33
-     - 0.725
+     - 0.777
    * - OUTP to its farthest collector
      - as above, to qq_quad_3
      - 21.06
-     - as above, 24 um of track, Via2 x27, Via1 x36, to qq_quad_3
-     - 1.802
+     - as above, 25.1 um of track, 5.6 um of it doubled, Via2 x27, Via1 x36, to qq_quad_3
+     - 1.976
    * - OUTN to r_load_n
      - Metal4 8.45 um by 0.3 um with one Via3 at each end, Metal3 track, Metal2 stub
      - 21.03
      - as OUTP, with 10.2 um of TopMetal1
-     - 0.732
+     - 0.784
    * - OUTN to its farthest collector
      - as above, to qi_quad_4
      - 22.36
      - as OUTP, to qi_quad_4
-     - 1.809
+     - 1.982
 
 The Q collector links read as the I ones in both columns. Before, the review's measurements of the same commit differ by up to 0.7 um in length, because they start and end the paths elsewhere. tests/test_rf_gds.py measures two of the paths on the GDS with KLayout's resistance extraction over Metal1 to TopMetal1, and reads 0.697 Ohm from INIP to the base of qi_pair_p and 1.625 Ohm from OUTP to the collector of qi_quad_3, within 1.2% of the generator's figures. tests/test_rf.py holds the INIP path to a hand calculation of its wires and cuts.
 

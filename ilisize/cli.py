@@ -34,6 +34,33 @@ def rf(arguments):
     print(layout_module.rf.table_text(drawing))
 
 
+def extract(arguments):
+    from . import extract as extract_module, kit
+    kit.root()
+    magic = extract_module.magic() if arguments.magic is None else arguments.magic
+    series = extract_module.write(arguments.sizes, magic, arguments.out, arguments.inductance)
+    largest = max(series, key=lambda wire: wire.resistance)
+    print(f"{arguments.out}, {arguments.inductance}: {len(series)} wires, the largest {largest.resistance:.2f} Ohm "
+          f"to {largest.end}")
+
+
+def check(arguments):
+    if arguments.name == "symmetry":
+        from . import symmetry
+        found = symmetry.check(arguments.netlist or f"cells/{CELL}.spice", arguments.gds)
+        if found:
+            raise IlisizeError("the cell is not symmetric: " + "; ".join(found))
+        print("symmetric: the I and Q VGAs and the P and N halves of each match in the netlist and in the drawn RF paths")
+        return
+    from . import extract as extract_module
+    found = extract_module.check(arguments.netlist or f"build/extracted/{CELL}_rlc.spice")
+    for corner, row, value, limit, met in found:
+        print(f"{corner:16} {row:16} {value:10.4f}  {limit:14} {'met' if met else 'missed'}")
+    missed = [f"{row} at {corner}" for corner, row, _, _, met in found if not met]
+    if missed:
+        raise IlisizeError(f"the netlist with wire inductance misses {', '.join(missed)}")
+
+
 def characterise(arguments):
     from . import characterise as module
     command = "ilisize characterise"
@@ -107,6 +134,18 @@ def main(argv=None):
     step = steps.add_parser("rf", help="print every RF path of the drawn cell with its wires, cuts and resistance")
     step.add_argument("--sizes", default=SIZES)
     step.set_defaults(run=rf)
+    step = steps.add_parser("extract", help="write the extracted netlist with the drawn wire resistance and inductance")
+    step.add_argument("--sizes", default=SIZES)
+    step.add_argument("--magic", help="Magic's netlist (default: run signoff extract)")
+    step.add_argument("--out", default=f"build/extracted/{CELL}_rc.spice")
+    step.add_argument("--inductance", default=f"build/extracted/{CELL}_rlc.spice")
+    step.set_defaults(run=extract)
+    step = steps.add_parser("check", help="run one of the project's own checks")
+    step.add_argument("name", choices=("inductance", "symmetry"))
+    step.add_argument("--netlist", help=f"default build/extracted/{CELL}_rlc.spice for inductance, cells/{CELL}.spice "
+                                        "for symmetry")
+    step.add_argument("--gds", default=f"build/gds/{CELL}.gds")
+    step.set_defaults(run=check)
     step = steps.add_parser("characterise", help="sweep npn13G2 collector current and write fT and fmax against current density")
     step.add_argument("--corner", action="append", help="a corner of the limits file, repeated for more (default all)")
     step.add_argument("--nx", type=int, action="append", help="emitter count, repeated for more (default 1, 2 and 4)")

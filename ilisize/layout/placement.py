@@ -120,9 +120,15 @@ def plan(design, flows, library=None, dac_rows=None):
         lower_quads = [part(f"q{path}_quad_1"), part(f"q{path}_quad_4")]
         for quad in upper_quads + lower_quads:
             quad.planned = {"c", "e"}
-        quad_height = row_height(upper_quads)
-        upper, _ = floor.row(upper_quads, load_half, -quad_height, orientations=[FLIP_V, FLIP_V])
-        lower, _ = floor.row(lower_quads, load_half, -2 * quad_height - BIPOLAR_GAP)
+        quad_height = row_height(upper_quads + lower_quads)
+        # both rows share their column starts, so that quads of unequal size still stand one above the other
+        widths = [max(row_width([one]), row_width([other])) for one, other in zip(upper_quads, lower_quads)]
+        starts = [load_half, load_half + widths[0] + BIPOLAR_GAP]
+        for quad, start in zip(upper_quads, starts):
+            floor.put(quad, start, -quad_height, FLIP_V)
+        for quad, start in zip(lower_quads, starts):
+            floor.put(quad, start, -2 * quad_height - BIPOLAR_GAP)
+        upper = lower = starts[1] + widths[1] - load_half
         v = -2 * quad_height - 2 * BIPOLAR_GAP
         pair = [part(f"q{path}_pair_p"), part(f"q{path}_pair_n")]
         for device in pair:

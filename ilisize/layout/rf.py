@@ -65,6 +65,8 @@ class Path:
     pieces: list
     start_box: tuple = None
     end_box: tuple = None
+    # leading pieces that every path from the same start shares
+    shared: int = 0
 
     def resistance(self):
         return sum(piece.resistance() for piece in self.pieces)
@@ -110,6 +112,8 @@ class Drawing:
         # metal of the parts on the upper layers, which the RF wiring must keep clear of
         self.obstacles = [(layer, item.transform.box(box)) for item in placed for layer, box in item.part.shapes
                           if layer in (METAL5, TOPMETAL1)]
+        self.placed = placed
+        self.pins = {}
 
     def add(self, net, layer, box):
         self.shapes.append((net, layer, box))
@@ -196,37 +200,47 @@ def input_feeds(drawing, placed, outline):
 
 def collector_links(drawing, placed, flows):
     """Joins each input device's collector to the emitters of its two quad devices at the middle of the Metal5 bridge
-    between them, so that both sign states see the same link."""
-    items = {item.part.name: item for item in placed}
-    quads = [item for name, item in items.items() if "_quad_" in name]
+    between them, so that both sign states see the same link.
+
+    The collector rises on a Metal5 column beside the bridge. The input devices are wider than the quads, so each
+    column meets its collector at another place; the Via4 and Metal5 over the collector keep to a window of the column
+    as wide as the narrowest meeting, so that every link is drawn alike."""
+    quads = [item for item in placed if "_quad_" in item.part.name]
+    links = []
     for pair in (item for item in placed if item.part.feed is not None):
         net = pair.part.nets["c"]
         members = sorted((item for item in quads if item.part.nets["e"] == net),
                          key=lambda item: item.transform.box(item.part.landings["e"][0][1])[1])
         if len(members) != 2:
             raise IlisizeError(f"net {net} feeds {len(members)} quad devices, not two")
-        path = pair.part.name[1]
-        current = flows.side(path)
         emitters = [item.transform.box(item.part.landings["e"][0][1]) for item in members]
         lower, upper = emitters
-        if abs(lower[0] - upper[0]) > 1e-6 or abs(lower[2] - upper[2]) > 1e-6:
+        # the bridge spans what the two emitters share
+        bridge = (max(lower[0], upper[0]), lower[1], min(lower[2], upper[2]), upper[3])
+        if bridge[2] - bridge[0] < COLUMN_WIDTH / 2:
             raise IlisizeError(f"the quad devices of {net} do not stand in one column")
-        ends = []
-        for item, box in zip(members, emitters):
-            ends.append(drawing.stack(net, box, METAL2, METAL5, f"{item.part.name} emitter", current))
         middle = snap(((lower[1] + lower[3]) / 2 + (upper[1] + upper[3]) / 2) / 2)
-        bridge = (lower[0], lower[1], lower[2], upper[3])
-        drawing.add(net, METAL5, bridge)
         collector = pair.transform.box(pair.part.landings["c"][0][1])
-        landing_vias = len(via_array(VIA1, pair.part.landings["c"][0][1]))
-        source = drawing.stack(net, collector, METAL2, METAL5, f"{pair.part.name} collector", current)
         outward = 1 if (collector[0] + collector[2]) / 2 >= (bridge[0] + bridge[2]) / 2 else -1
         inner = snap(bridge[2] + WIDE_SPACE + 0.06) if outward > 0 else snap(bridge[0] - WIDE_SPACE - 0.06)
         low, high = sorted((inner, snap(inner + outward * COLUMN_WIDTH)))
         column = (low, collector[1], high, snap(middle + COLUMN_WIDTH / 2))
-        reach = overlap(column, collector)
-        if reach is None or reach[2] - reach[0] < COLUMN_WIDTH / 2 - 1e-9:
+        meeting = overlap(column, collector)
+        if meeting is None or meeting[2] - meeting[0] < COLUMN_WIDTH / 2 - 1e-9:
             raise IlisizeError(f"the collector of {pair.part.name} lies too far aside for its link to the quad bridge")
+        links.append((pair, net, members, emitters, middle, bridge, collector, outward, column, meeting))
+    narrowest = min(meeting[2] - meeting[0] for *_, meeting in links)
+    for pair, net, members, emitters, middle, bridge, collector, outward, column, meeting in links:
+        current = flows.side(pair.part.name[1])
+        ends = [drawing.stack(net, box, METAL2, METAL5, f"{item.part.name} emitter", current)
+                for item, box in zip(members, emitters)]
+        drawing.add(net, METAL5, bridge)
+        landing_vias = len(via_array(VIA1, pair.part.landings["c"][0][1]))
+        source = drawing.stack(net, collector, METAL2, METAL4, f"{pair.part.name} collector", current)
+        edge = column[2] if outward > 0 else column[0]
+        low, high = sorted((edge, snap(edge - outward * narrowest)))
+        window = (low, collector[1], high, collector[3])
+        source += drawing.stack(net, window, METAL4, METAL5, f"{pair.part.name} collector", current)
         join = (min(column[0], bridge[0]), snap(middle - COLUMN_WIDTH / 2), max(column[2], bridge[2]), column[3])
         drawing.add(net, METAL5, column)
         drawing.add(net, METAL5, join)
@@ -236,12 +250,12 @@ def collector_links(drawing, placed, flows):
             half = wire(METAL5, middle - (box[1] + box[3]) / 2, bridge[2] - bridge[0])
             pieces = [cuts(VIA1, landing_vias), *source, rise, across, half, *reversed(stack)]
             drawing.paths.append(Path(net, f"{pair.part.name}.c", f"{item.part.name}.e", pieces, terminal(pair, "c"),
-                                      terminal(item, "e")))
+                                      terminal(item, "e"), shared=len(source) + 3))
 
 
-def output_feeds(drawing, placed, tracks, bridges, outline, flows):
+def output_feeds(drawing, placed, tracks, outline):
     """Brings OUTP and OUTN to the top edge as two equal TopMetal1 lines beside the mirror axis, and doubles each
-    output track with Metal4 where no emitter bridge crosses it.
+    output track with Metal4 away from the plates.
 
     Each line drops onto its own track through a plate that reaches from the middle between the tracks to the far
     side of its track, so the OUTN plate is the image of the OUTP plate about that middle and both lines share one
@@ -253,15 +267,11 @@ def output_feeds(drawing, placed, tracks, bridges, outline, flows):
     offset = OUTPUT_OFFSET
     sides = {"OUTP": -1, "OUTN": 1}
     straps = {}
-    # Metal4 under the Metal5 of a collector link would couple it to the output. Both straps stop under every link that
-    # crosses either track, so that they stay alike, and short of both plates: their own plate's cuts join the track
-    # there, and beside the other plate a strap couples the two outputs.
-    crossing = [(box[0] - CLEARANCE, box[2] + CLEARANCE) for box in bridges
-                if any(box[1] <= track[1] and box[3] >= track[3] for track in tracks.values())]
-    plated = [tuple(sorted((side * (offset - CLEARANCE), side * (offset + OUTPUT_WIDTH + CLEARANCE))))
-              for side in sides.values()]
+    # Both straps stop short of both plates: their own plate's cuts join the track there, and beside the other plate
+    # a strap couples the two outputs.
+    blocked = sorted(tuple(sorted((side * (offset - CLEARANCE), side * (offset + OUTPUT_WIDTH + CLEARANCE))))
+                     for side in sides.values())
     for net, track in tracks.items():
-        blocked = sorted(crossing + plated)
         pieces, start = [], track[0]
         for low, high in blocked + [(track[2], track[2])]:
             if low - start >= 1.0:
@@ -305,7 +315,7 @@ def output_feeds(drawing, placed, tracks, bridges, outline, flows):
             along = track_pieces(tap, (landing[0] + landing[2]) / 2, track, straps[net])
             finish = terminal(item, "c") if "_quad_" in name else (METAL2, landing)
             drawing.paths.append(Path(net, f"port {net}", f"{name}.{'c' if '_quad_' in name else '2'}",
-                                      feed + along + end, (TOPMETAL1, drawing.ports[net]), finish))
+                                      feed + along + end, (TOPMETAL1, drawing.ports[net]), finish, shared=len(feed)))
     return plates
 
 

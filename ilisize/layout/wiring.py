@@ -86,7 +86,7 @@ def output_wiring(placed, router, pins, flows, outline, top):
         low, high = output_track_y(row_bottom, flows, upper=flipped)
         side = max(flows.side("i"), flows.side("q"))
         # the track runs over the whole of the outermost landings, so that every collector gets the same cuts
-        end = max(box[2] for box in landings)
+        end = max(max(box[2] for box in landings), -min(box[0] for box in landings))
         track = (-end, low, end, high)
         if track[3] - track[1] < wire_width(side, METAL3) - 1e-9:
             raise IlisizeError(f"the {net} track is too narrow for {side:.2f} mA")

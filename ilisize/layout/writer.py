@@ -5,7 +5,7 @@ import gdstk
 from .. import CELL, circuit, sizes as sizes_module
 from ..errors import IlisizeError
 from .currents import currents, net_currents
-from .geometry import BOUNDARY, METAL5
+from .geometry import BOUNDARY
 from .parts import ROOT, Library, draw_pcells, pcell_job
 from .placement import plan
 from .rf import Drawing, check_paths, collector_links, input_feeds, output_feeds
@@ -33,12 +33,12 @@ def build(sizes):
     router.rf = rf
     input_feeds(rf, placed, outline)
     collector_links(rf, placed, flows)
-    bridges = [box for net, layer, box in rf.shapes if layer == METAL5 and net.endswith(("collector_p", "collector_n"))]
-    output_feeds(rf, placed, tracks, bridges, outline, flows)
+    output_feeds(rf, placed, tracks, outline)
     rf.check_spacing()
     check_paths(rf)
     supply_wiring(placed, router, pins, flows, outline, top)
     ports = place_ports(design, router, pins, rf.ports)
+    rf.pins = pins
     for net_pins in pins.values():
         for pin in net_pins:
             if pin.layer == 2:
