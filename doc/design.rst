@@ -381,13 +381,13 @@ The RF paths are drawn by their own stage, ilisize/layout/rf.py, before the rout
 
 Each input device has a feed column 3 um wide beside its collector and emitter, as tall as the device, which carries an array of cuts at every layer from Metal1 to TopMetal1. The base pin runs on into the column in Metal1 and Metal2. A TopMetal1 line as wide as the column rises from it to the top edge. The P and N devices stand side by side in one row, so their feeds are translated copies and the two lines have the same length.
 
-Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The bridges keep Metal4 off the tracks beneath them, because Metal4 over Metal3 couples about three times as much as Metal5.
+Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. Both quad rows share their column starts, so quads of unequal size still stand one above the other. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The input devices are wider than the quads, so each column meets its collector at another place. The Via4 and Metal5 over each collector keep to a window of its column as wide as the narrowest meeting, 2.43 um, so that all four links are drawn alike.
 
-OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors. It is doubled in Metal4 wherever no collector link crosses either track and away from both plates, because Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. The loads keep the wiring of section Layout.
+OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors. It is doubled in Metal4 with Via3 arrays along its length, except within 0.24 um of either plate, because Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. The loads keep the wiring of section Layout.
 
 The generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm, and one in which a TopMetal1 or Metal5 shape of an RF net comes within the layer's space of another net. The resistances use the typical sheet resistances of the IHP SG13G2 open source Process Specification (Rev. 1.2, section 2.13), 110 mOhm per square for Metal1, 88 for Metal2 to Metal5 and 18 for TopMetal1, and its resistances per cut (section 2.14), 9 Ohm for Via1 to Via4 and 2.2 Ohm for TopVia1. The TopVia1 and TopMetal1 rules come from the IHP SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.21 and 5.22). ``ilisize rf`` prints every RF path with its wires, cuts and resistance.
 
-The table gives each RF path before and after. Before is the generator of commit f85c3c3, whose router drew the paths, measured from its routes and planned shapes. After is ``ilisize rf`` on the commit that drew the paths in their own stage (RF_COMMIT). A path ends where its wire reaches the device's terminal. For the old paths that is the Metal2 landing, so the terminal's own Via1 is left out there.
+The table gives each RF path before and after. Before is the generator of commit f85c3c3, whose router drew the paths, measured from its routes and planned shapes. After is ``ilisize rf`` on commit b89a368. A path ends where its wire reaches the device's terminal. For the old paths that is the Metal2 landing, so the terminal's own Via1 is left out there.
 
 .. list-table::
    :header-rows: 1
@@ -415,13 +415,13 @@ The table gives each RF path before and after. Before is the generator of commit
    * - i_collector_p to qi_quad_1 and qi_quad_2
      - Metal4 2.6 um by 1.94 um, then Metal5 bridge, 8.0 and 16.6 um
      - 1.17, 3.06
-     - Via1 to Via4 x72 each, Metal5 column 10.4 um by 3 um, 3.7 um across, 4.3 um of bridge, Via4 to Via2 x27 each
-     - 2.015, 2.015
+     - Via1 to Via3 x72 each, Via4 x24, Metal5 column 10.4 um by 3 um, 3.7 um across, 4.3 um of bridge, Via4 to Via2 x27 each
+     - 2.265, 2.265
    * - i_collector_n to qi_quad_4 and qi_quad_3
      - Metal4 3.9 um by 1.94 um, then Metal5 bridge, 11.7 and 20.3 um
      - 1.36, 3.25
      - as i_collector_p
-     - 2.015, 2.015
+     - 2.265, 2.265
    * - OUTP to r_load_p
      - Metal4 3.25 um by 0.3 um with one Via3 at each end, Metal3 track
      - 19.59
@@ -430,8 +430,8 @@ The table gives each RF path before and after. Before is the generator of commit
    * - OUTP to its farthest collector
      - as above, to qq_quad_3
      - 21.06
-     - as above, 25.1 um of track, 5.6 um of it doubled, Via2 x27, Via1 x36, to qq_quad_3
-     - 1.976
+     - as above, 25.1 um of track, 15.4 um of it doubled, Via2 x27, Via1 x36, to qq_quad_3
+     - 1.760
    * - OUTN to r_load_n
      - Metal4 8.45 um by 0.3 um with one Via3 at each end, Metal3 track, Metal2 stub
      - 21.03
@@ -441,7 +441,7 @@ The table gives each RF path before and after. Before is the generator of commit
      - as above, to qi_quad_4
      - 22.36
      - as OUTP, to qi_quad_4
-     - 1.982
+     - 1.767
 
 The Q collector links read as the I ones in both columns. Before, the review's measurements of the same commit differ by up to 0.7 um in length, because they start and end the paths elsewhere. tests/test_rf_gds.py measures two of the paths on the GDS with KLayout's resistance extraction over Metal1 to TopMetal1, and reads 0.697 Ohm from INIP to the base of qi_pair_p and 1.625 Ohm from OUTP to the collector of qi_quad_3, within 1.2% of the generator's figures. tests/test_rf.py holds the INIP path to a hand calculation of its wires and cuts.
 
@@ -828,6 +828,70 @@ A clean clone of commit bcd2cef, with these sizes, ran .ci/run under ``taskset -
 The run of commit bcd2cef shared cores 0 and 1 for its first 38 minutes with the faults of an earlier clone that had not been stopped, so its wall time measures nothing, and it was stopped after its spec check.
 
 tests/test_optimise.py runs a short study of two trials at tt and one seed in CI, one trial of the committed sizes at tt and one seed, and two worker processes with a stand-in trial on one journal file. The short study holds one seed rather than none, because every row with samples is held over the seeds and has no figure without one.
+
+Extracted netlist
+-----------------
+
+The sign-off simulates Magic's R-C extraction, in which the wires to an npn13G2 carry no resistance. ``ilisize extract`` (``make extract``) runs ``signoff extract`` and writes build/extracted/vector_modulator_rc.spice. It holds every element of Magic's netlist and, in series at each signal terminal of each npn13G2, the resistance of the wire drawn to it. The cell's ``extracted`` key names that netlist, so every row, sample and fault of the sign-off runs on it, and every fault build but one remakes it from the layout it has just drawn. The open load resistor fails the match that ``signoff extract`` runs, so its build keeps Magic's own extraction, and LVS catches it.
+
+The wires come from the layout generator. The RF paths of section RF wiring go in as drawn. An input's whole path lies between its port and its base. The part of an output path that all its collectors share lies between the port and a tap, and the rest between the tap and each collector. The part of a collector link up to the bridge lies between the input collector and the net, and the rest between the net and each quad emitter. A routed terminal, such as a quad base or a tail emitter, gets its landing cuts and the route that starts at it, each single Via2 or Via3 cut at 9 Ohm. Terminals on VDD and VSS get none. The sheet and cut resistances are those of section RF wiring.
+
+A second netlist, build/extracted/vector_modulator_rlc.spice, adds the inductance of each RF path. Each straight wire gets the partial self-inductance of a bar of rectangular section, L = μ0 l / 2π (ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l), with its return current taken at infinity and no mutual inductance between wires. The thicknesses are those of the process specification (section 2.16), 0.49 um for Metal2 to Metal5 and 2 um for TopMetal1. signoff refuses a netlist with an inductor ("Lwire... is no kit device, resistor or capacitor"), so the sign-off runs on the first netlist. ``make inductance`` runs the states and range benches on the second at tt and at hbt_wcs_res_wcs, the corner of the least peak gain, holds each figure to its row and fails .ci/run when one misses. The row ilisize:tool:inductance in signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - net
+     - resistance
+     - inductance
+   * - to the base of qi_quad_2 and qq_quad_2, the largest resistance
+     - SIN, SQN
+     - 38.6 Ohm
+     - none
+   * - to the base of a sign follower
+     - i_sign_drive_p and the like
+     - 20.7 to 21.1 Ohm
+     - none
+   * - to the emitter of each input device
+     - i_tail, q_tail
+     - 1.29 Ohm
+     - none
+   * - port to the base of each input device
+     - INIP and the like
+     - 0.689 Ohm
+     - 11.4 pH
+   * - output tap to the farthest collector, the largest inductance
+     - OUTP, OUTN
+     - 1.35 Ohm
+     - 14.0 pH
+
+The quad bases are reached over thin routes with a single cut at each layer change, so each sees the follower's output through 27 to 39 Ohm. tests/test_extract.py holds that every element of Magic's netlist is kept with its value, compares the input feed with a hand calculation of its resistance and inductance, and compares the states bench on Magic's netlist with one emitter wire put in by ``ilisize extract`` and by hand.
+
+Symmetry check
+--------------
+
+The cell is symmetric by design, so a one-sided change that moves no row of the specification is still a fault. ``ilisize check symmetry`` (``make symmetry``) compares the netlist's I and Q VGAs, DACs and sign drivers device by device under the map that renames I to Q, and the P and N halves of each VGA core and each sign driver under the map that exchanges them. The sign pair compares its input with VLOGIC, so that map also exchanges SI with VLOGIC. Every device of one side must have its image on the other with the same model, the same parameters and the mapped nets on every pin. Drain and source of a MOS, and the two ends of a resistor, count either way round. It then reads the GDS and traces each RF port from its TopMetal1 label through TopVia1 to its Metal5, and compares the TopMetal1 line, the Metal5 and the TopVia1 and Via4 cut counts of P with N and of I with Q, as outlines moved or turned over. The Metal5 of the four collector links, the Metal5 that neither a port nor a capacitor holds, must be four outlines of one shape with one Via4 count. It passes on the committed sizes.
+
+Three [[fault]] entries plant the one-sided survivors of the mutant draws of the design review in the device list, so LVS still passes, and run ``make symmetry``. tests/test_symmetry.py holds a change of size, two terminals exchanged, a device missing and an extra device, each on one side, to fail, and the same change on every side to pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - change
+     - what the check prints
+   * - sign_keeper_miswired
+     - the I sign keeper of the P cascode with drain and gate exchanged
+     - mi_sign_keeper_p pin g maps to q_sign_cascode_p where mq_sign_keeper_p has VREF
+   * - quad_emitter_asymmetry
+     - qi_quad_1 at Nx 4
+     - qi_quad_1 has Nx=4 where qq_quad_1 has Nx=2
+   * - input_pair_terminals_swapped
+     - qq_pair_n with collector and emitter exchanged
+     - qq_pair_n pin c maps to q_tail where qq_pair_p has q_collector_p
+
+The bias divider is shared by both VGAs and has no image, so the check cannot see the survivor bias_divider_bottom, which stays in signoff/pending.
 
 Sign-off
 --------

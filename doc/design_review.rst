@@ -95,7 +95,7 @@ Review of the plan changes after the first sign-off
      - 1 Ohm of emitter wire costs about 0.5 dB at code 0 and 0.1 dB at code 10, so the range shrinks unseen.
      - serious
      - The build writes the project's own extracted netlist with the HBT wire resistance and RF net inductance, and every row, sample and fault runs on it.
-     - Not built yet (step own extracted netlist, check inductance).
+     - ``ilisize extract`` writes Magic's netlist with the resistance of every wire to an npn13G2 terminal in series at the terminal, and the cell's ``extracted`` key names it, so every row, sample and fault of ``signoff run`` runs on it. signoff takes no inductor, so ``make inductance`` runs the states and range benches on the netlist with the RF inductance as well, at tt and hbt_wcs_res_wcs, in .ci/run. tests/test_extract.py.
    * - 11
      - Several optimiser workers duplicate trials and void the baseline
      - Two workers with one seed propose the same points, the trial count is per process, and a dead worker leaves its trial running.
@@ -119,7 +119,7 @@ Review of the plan changes after the first sign-off
      - The I sign keeper with drain and gate exchanged loads VREF, and one I quad device at Nx 4 moves nothing.
      - minor
      - Each stands in signoff/pending until a row or check sees it, or a measurement shows that it cannot change a figure of the specification.
-     - The pending rows ilisize:review:sign_keeper_miswired and ilisize:review:quad_emitter_asymmetry.
+     - Closed. The symmetry check (``make symmetry``) sees both, as the [[fault]] entries sign_keeper_miswired and quad_emitter_asymmetry of ``signoff run``, and their pending rows are gone.
 
 Layout and code review after the first sign-off
 -----------------------------------------------
@@ -189,4 +189,23 @@ Third review, after the first sizing and the first optimiser studies
      - The P input was 12.7 um and 3.8 Ohm longer than the N input in both VGAs, and the OUTN paths of the I VGA were 16 um longer than its OUTP paths.
      - serious
      - The P and N lines of each pair are drawn as translated or mirrored copies of one another, with the same layers, widths, lengths and cuts, and the I and Q halves as mirror images.
-     - tests/test_rf.py compares the drawn RF shapes and cut counts of P with N and of I with Q, and a P input line 1% longer planted in a copy (tests/cases/rf_p_line_longer.patch) fails it. The symmetry check of its own issue is not built yet.
+     - tests/test_rf.py compares the drawn RF shapes and cut counts of P with N and of I with Q, and a P input line 1% longer planted in a copy (tests/cases/rf_p_line_longer.patch) fails it. The symmetry check traces the RF ports on the GDS and compares their TopMetal1 lines, Metal5 and cut counts, and tests/test_symmetry.py fails it on a P line 1% longer drawn into a copy of the GDS.
+
+A second draw of 14 structural mutants of the schematic (seed 9161, states and range benches at tt) left three real survivors. The symmetry check now sees two of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - survivor
+     - effect at tt on the schematic
+     - test or run that covers it
+   * - one I quad device at Nx 4
+     - phase_rms 0.88 to 1.75 deg
+     - the [[fault]] entry quad_emitter_asymmetry (``make symmetry``)
+   * - the Q input pair's N device with collector and emitter exchanged
+     - phase_rms 5.35 deg and gain_rms 0.89 dB
+     - the [[fault]] entry input_pair_terminals_swapped (``make symmetry``)
+   * - the bias divider's bottom resistor at twice its width
+     - VB moves, phase_rms 0.88 to 1.52 deg
+     - none yet; the divider is shared by both VGAs, so the symmetry check cannot see it, and the row ilisize:review:bias_divider_bottom stands in signoff/pending
+

@@ -32,11 +32,11 @@ def bar_inductance(length, width, thickness):
     """Partial self-inductance in H of a straight bar of rectangular section, in um, whose return current is taken
     at infinity: L = mu0 l / 2 pi (ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l).
 
-    The formula holds for a bar much longer than its section. A bar no longer than its width and thickness together
-    is given none, which leaves out less than 0.2 pH for each of the plates that the cell draws."""
-    side = width + thickness
-    if length <= side:
+    The formula is meant for a bar much longer than its section. For a short wide bar, such as a port plate, it gives a
+    small positive value, under 0.2 pH for the plates that the cell draws."""
+    if length <= 0:
         return 0.0
+    side = width + thickness
     return MU0 * length * 1e-6 / (2 * math.pi) * (math.log(2 * length / side) + 0.5 + 0.2235 * side / length)
 
 

@@ -74,8 +74,8 @@ def test_one_bar_inductance_by_hand(series):
     assert extract.bar_inductance(2 * 21.25, 3.0, 2.0) > 2 * 11.44e-12
     feed = next(wire for wire in series if wire.end == "qi_pair_p.b")
     assert feed.inductance == pytest.approx(11.44e-12, rel=0.002)
-    assert extract.bar_inductance(6.49, 6.0, 0.49) == 0.0
-    assert extract.bar_inductance(6.5, 6.0, 0.49) > 0.0
+    assert 0.0 < extract.bar_inductance(0.76, 6.0, 0.49) < 0.2e-12
+    assert extract.bar_inductance(0.0, 6.0, 0.49) == 0.0
 
 
 def test_the_input_wire_resistance_is_its_path(series):
