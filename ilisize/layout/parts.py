@@ -162,6 +162,9 @@ NPN_EMITTER_Y = (-0.785, 0.77)
 # An output track keeps this far from the emitter patch beside it. Moving it out from the least spacing,
 # 0.24 um, took about 1 fF off each output in the extracted netlist.
 TRACK_OFFSET = 0.63
+# An output track is never narrower than this, so that the path from an output port to its farthest collector stays
+# under the 2 Ohm of an RF path when the DAC currents are small. A collector landing covers that width of its track.
+TRACK_WIDTH = 2.0
 # An input device's base is fed through a column of stacked cut arrays beside its collector and emitter, FEED_SPACE
 # clear of them by the wide-metal spacing, FEED_WIDTH wide and as tall as the device.
 FEED_SPACE = 0.245
@@ -196,7 +199,7 @@ def npn_part(device, library=None, flows=None):
     if (emitter[1], emitter[3]) != NPN_EMITTER_Y:
         raise IlisizeError(f"{device.name}: the npn13G2 PCell no longer has the emitter that the floorplan expects")
     # the collector's Metal1 and landing reach out to where the output track runs
-    landing = (collector[0], collector[1], collector[2], NPN_EMITTER_Y[1] + TRACK_OFFSET + 1.5)
+    landing = (collector[0], collector[1], collector[2], NPN_EMITTER_Y[1] + TRACK_OFFSET + TRACK_WIDTH)
     part.shapes.append((METAL1, landing))
     part.shapes += checked_vias(VIA1, landing, part.currents.get("c", 0.0), f"{device.name} collector")
     part.landings["c"] = [(2, landing)]

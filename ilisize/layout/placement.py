@@ -6,7 +6,7 @@ from .currents import currents
 from .dac import DAC_ROWS, dac_devices, dac_part
 from .geometry import (BIPOLAR_GAP, FLIP_V, GAP, METAL2, METAL3, MIRROR_U, Transform, grown, snap, translation, union,
                        wire_width)
-from .parts import NPN_EMITTER_Y, NPN_FOOTPRINT_Y, TRACK_OFFSET, Part, part_for, tap_part, tap_width
+from .parts import NPN_EMITTER_Y, NPN_FOOTPRINT_Y, TRACK_OFFSET, TRACK_WIDTH, Part, part_for, tap_part, tap_width
 
 
 @dataclasses.dataclass
@@ -211,11 +211,6 @@ def plan(design, flows, library=None, dac_rows=None):
     outline = grown(union(item.box() for item in placed), 1.5)
     outline = (snap(outline[0]), snap(outline[1]), snap(outline[2]), snap(outline[3]))
     return placed, outline
-
-
-# An output track is never narrower than this, so that the path from an output port to its farthest collector stays
-# under the 2 Ohm of an RF path when the DAC currents are small.
-TRACK_WIDTH = 2.0
 
 
 def output_track_y(row_bottom, flows, upper):

@@ -255,7 +255,7 @@ def collector_links(drawing, placed, flows):
 
 def output_feeds(drawing, placed, tracks, outline):
     """Brings OUTP and OUTN to the top edge as two equal TopMetal1 lines beside the mirror axis, and doubles each
-    output track with Metal4 away from the plates.
+    output track with Metal4 away from the plates and the collector links.
 
     Each line drops onto its own track through a plate that reaches from the middle between the tracks to the far
     side of its track, so the OUTN plate is the image of the OUTP plate about that middle and both lines share one
@@ -268,9 +268,14 @@ def output_feeds(drawing, placed, tracks, outline):
     sides = {"OUTP": -1, "OUTN": 1}
     straps = {}
     # Both straps stop short of both plates: their own plate's cuts join the track there, and beside the other plate
-    # a strap couples the two outputs.
-    blocked = sorted(tuple(sorted((side * (offset - CLEARANCE), side * (offset + OUTPUT_WIDTH + CLEARANCE))))
-                     for side in sides.values())
+    # a strap couples the two outputs. They also stop under every collector link that crosses either track, so that
+    # they stay alike. Straps under the links took the coupling of each collector to the outputs in Magic's extraction
+    # from 3.7 to 5.9 fF and phase_rms in the sign-off from 3.67 to 4.38 deg.
+    links = [box for net, layer, box in drawing.shapes if layer == METAL5 and net.endswith(("_collector_p", "_collector_n"))]
+    blocked = sorted([(box[0] - CLEARANCE, box[2] + CLEARANCE) for box in links
+                      if any(box[1] <= track[1] and box[3] >= track[3] for track in tracks.values())]
+                     + [tuple(sorted((side * (offset - CLEARANCE), side * (offset + OUTPUT_WIDTH + CLEARANCE))))
+                        for side in sides.values()])
     for net, track in tracks.items():
         pieces, start = [], track[0]
         for low, high in blocked + [(track[2], track[2])]:
