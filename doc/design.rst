@@ -383,11 +383,11 @@ Each input device has a feed column 3 um wide beside its collector and emitter, 
 
 Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. Both quad rows share their column starts, so quads of unequal size still stand one above the other. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The input devices are wider than the quads, so each column meets its collector at another place. The Via4 and Metal5 over each collector keep to a window of its column as wide as the narrowest meeting, 2.43 um, so that all four links are drawn alike.
 
-OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors. It is doubled in Metal4 with Via3 arrays along its length, except within 0.24 um of either plate, because Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. The loads keep the wiring of section Layout.
+OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors, whose landings cover that width. It is doubled in Metal4 with Via3 arrays along its length, except within 0.24 um of either plate and under the collector links. Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. Metal4 under the links took the coupling of each collector to the outputs from 3.7 to 5.9 fF, and phase_rms in the sign-off from 3.67 to 4.38 deg (runs of commit b89a368 and of its parent's layout). The loads keep the wiring of section Layout.
 
 The generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm, and one in which a TopMetal1 or Metal5 shape of an RF net comes within the layer's space of another net. The resistances use the typical sheet resistances of the IHP SG13G2 open source Process Specification (Rev. 1.2, section 2.13), 110 mOhm per square for Metal1, 88 for Metal2 to Metal5 and 18 for TopMetal1, and its resistances per cut (section 2.14), 9 Ohm for Via1 to Via4 and 2.2 Ohm for TopVia1. The TopVia1 and TopMetal1 rules come from the IHP SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.21 and 5.22). ``ilisize rf`` prints every RF path with its wires, cuts and resistance.
 
-The table gives each RF path before and after. Before is the generator of commit f85c3c3, whose router drew the paths, measured from its routes and planned shapes. After is ``ilisize rf`` on commit b89a368. A path ends where its wire reaches the device's terminal. For the old paths that is the Metal2 landing, so the terminal's own Via1 is left out there.
+The table gives each RF path before and after. Before is the generator of commit f85c3c3, whose router drew the paths, measured from its routes and planned shapes. After is ``ilisize rf`` on commit 51f216f. A path ends where its wire reaches the device's terminal. For the old paths that is the Metal2 landing, so the terminal's own Via1 is left out there.
 
 .. list-table::
    :header-rows: 1
@@ -415,13 +415,13 @@ The table gives each RF path before and after. Before is the generator of commit
    * - i_collector_p to qi_quad_1 and qi_quad_2
      - Metal4 2.6 um by 1.94 um, then Metal5 bridge, 8.0 and 16.6 um
      - 1.17, 3.06
-     - Via1 to Via3 x72 each, Via4 x24, Metal5 column 10.4 um by 3 um, 3.7 um across, 4.3 um of bridge, Via4 to Via2 x27 each
-     - 2.265, 2.265
+     - Via1 to Via3 x90 each, Via4 x30, Metal5 column 10.2 um by 3 um, 3.7 um across, 4.3 um of bridge, Via4 to Via2 x27 each
+     - 2.108, 2.108
    * - i_collector_n to qi_quad_4 and qi_quad_3
      - Metal4 3.9 um by 1.94 um, then Metal5 bridge, 11.7 and 20.3 um
      - 1.36, 3.25
      - as i_collector_p
-     - 2.265, 2.265
+     - 2.108, 2.108
    * - OUTP to r_load_p
      - Metal4 3.25 um by 0.3 um with one Via3 at each end, Metal3 track
      - 19.59
@@ -430,8 +430,8 @@ The table gives each RF path before and after. Before is the generator of commit
    * - OUTP to its farthest collector
      - as above, to qq_quad_3
      - 21.06
-     - as above, 25.1 um of track, 15.4 um of it doubled, Via2 x27, Via1 x36, to qq_quad_3
-     - 1.760
+     - as above, 25.1 um of track, 5.6 um of it doubled, Via2 x36, Via1 x45, to qq_quad_3
+     - 1.842
    * - OUTN to r_load_n
      - Metal4 8.45 um by 0.3 um with one Via3 at each end, Metal3 track, Metal2 stub
      - 21.03
@@ -441,9 +441,9 @@ The table gives each RF path before and after. Before is the generator of commit
      - as above, to qi_quad_4
      - 22.36
      - as OUTP, to qi_quad_4
-     - 1.767
+     - 1.849
 
-The Q collector links read as the I ones in both columns. Before, the review's measurements of the same commit differ by up to 0.7 um in length, because they start and end the paths elsewhere. tests/test_rf_gds.py measures two of the paths on the GDS with KLayout's resistance extraction over Metal1 to TopMetal1, and reads 0.697 Ohm from INIP to the base of qi_pair_p and 1.625 Ohm from OUTP to the collector of qi_quad_3, within 1.2% of the generator's figures. tests/test_rf.py holds the INIP path to a hand calculation of its wires and cuts.
+The Q collector links read as the I ones in both columns. Before, the review's measurements of the same commit differ by up to 0.7 um in length, because they start and end the paths elsewhere. tests/test_rf_gds.py measures two of the paths on the GDS with KLayout's resistance extraction over Metal1 to TopMetal1, and on commit 51f216f reads 0.697 Ohm from INIP to the base of qi_pair_p and 1.441 Ohm from OUTP to the collector of qi_quad_3, 1.2% over and 2.6% under the generator's figures. tests/test_rf.py holds the INIP path to a hand calculation of its wires and cuts.
 
 Benches
 -------
@@ -845,9 +845,9 @@ A second netlist, build/extracted/vector_modulator_rlc.spice, adds the inductanc
      - net
      - resistance
      - inductance
-   * - to the base of qi_quad_2 and qq_quad_2, the largest resistance
+   * - to the base of qi_quad_4 and qq_quad_4, the largest resistance
      - SIN, SQN
-     - 38.6 Ohm
+     - 31.6 Ohm
      - none
    * - to the base of a sign follower
      - i_sign_drive_p and the like
@@ -860,13 +860,13 @@ A second netlist, build/extracted/vector_modulator_rlc.spice, adds the inductanc
    * - port to the base of each input device
      - INIP and the like
      - 0.689 Ohm
-     - 11.4 pH
+     - 11.5 pH
    * - output tap to the farthest collector, the largest inductance
      - OUTP, OUTN
-     - 1.35 Ohm
-     - 14.0 pH
+     - 1.43 Ohm
+     - 15.0 pH
 
-The quad bases are reached over thin routes with a single cut at each layer change, so each sees the follower's output through 27 to 39 Ohm. tests/test_extract.py holds that every element of Magic's netlist is kept with its value, compares the input feed with a hand calculation of its resistance and inductance, and compares the states bench on Magic's netlist with one emitter wire put in by ``ilisize extract`` and by hand.
+The quad bases are reached over thin routes with a single cut at each layer change, so each sees the follower's output through up to 31.6 Ohm. The figures are those of ``ilisize extract`` on commit 51f216f. tests/test_extract.py holds that every element of Magic's netlist is kept with its value, compares the input feed with a hand calculation of its resistance and inductance, and compares the states bench on Magic's netlist with one emitter wire put in by ``ilisize extract`` and by hand.
 
 Symmetry check
 --------------
@@ -896,81 +896,123 @@ The bias divider is shared by both VGAs and has no image, so the check cannot se
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell. The table below gives the worst figure of each row from the run of .ci/run on a clean clone of commit 2290433, the first sizing with the chosen state table, with an empty HOME on all 8 cores. Its spec check ended OPEN in 617 s, with every row met but safe_operating_area, which stands in signoff/pending.
+``signoff run signoff/vector_modulator.toml`` judges the cell on the project's own extracted netlist of section Extracted netlist. The table gives the worst figure of each row, and the figure at tt where the row has no samples, in four runs. The run of commit 2290433 is .ci/run on a clean clone on all 8 cores, with the RF paths that the router drew and Magic's netlist. The run of commit da53891 has the RF paths drawn by their own stage and Magic's netlist. The third ran the layout of commit da53891 on the netlist that ``ilisize extract`` writes, with the wire resistance at every npn13G2 terminal, before that step was committed in b89a368. The last is ``make signoff`` on commit 51f216f on cores 2 to 7. The three later runs shared the machine with other runs. Every spec check ended OPEN, with every row met but safe_operating_area, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - worst
-     - where
-     - status
+     - 2290433, routed paths, Magic's netlist
+     - da53891, drawn paths, Magic's netlist
+     - da53891's layout, the project's netlist
+     - 51f216f, the project's netlist
    * - phase_rms
      - at most 6 deg
-     - 2.3469 deg
-     - tt sample 2
-     - met
+     - 2.347, tt sample 2
+     - 2.897, tt sample 10
+     - 3.669, tt sample 10
+     - 3.790, tt sample 10
    * - gain_rms
      - at most 1 dB
-     - 0.4012 dB
-     - tt sample 23
-     - met
+     - 0.401, tt sample 23
+     - 0.297, tt sample 15
+     - 0.317, tt sample 4
+     - 0.330, tt sample 15
    * - peak_gain
      - at least -3 dB
-     - 1.179 dB
-     - hbt_wcs_res_wcs
-     - met
+     - 1.179, hbt_wcs_res_wcs
+     - 2.172 at tt, 0.140 at hbt_wcs_res_wcs
+     - 1.686 at tt, -0.357 at hbt_wcs_res_wcs
+     - 1.683 at tt, -0.352 at hbt_wcs_res_wcs
    * - control_range
      - at least 20 dB
-     - 31.305 dB
-     - tt sample 12
-     - met
+     - 31.31, tt sample 12
+     - 31.05, tt sample 3
+     - 30.92, tt sample 12
+     - 30.81, tt sample 12
    * - supply_current
      - at most 15 mA
-     - 9.6843 mA
-     - hbt_bcs_res_bcs
-     - met
+     - 9.684, hbt_bcs_res_bcs
+     - 8.547 at tt, 9.754 at hbt_bcs_res_bcs
+     - 8.546 at tt, 9.752 at hbt_bcs_res_bcs
+     - 8.497 at tt, 9.696 at hbt_bcs_res_bcs
    * - core_area
      - at most 20000 um2
-     - 16196 um2
-     - the bounding box of vector_modulator
-     - met
+     - 16196
+     - 16382
+     - 16382
+     - 16382
    * - transition (stretch)
      - at most 15 ns
-     - 0.3414 ns
-     - hbt_wcs_res_wcs
-     - met
+     - 0.341, hbt_wcs_res_wcs
+     - 0.293 at tt, 0.327 at hbt_wcs_res_wcs
+     - 0.300 at tt, 0.334 at hbt_wcs_res_wcs
+     - 0.308 at tt, 0.344 at hbt_wcs_res_wcs
    * - ip1db (stretch)
      - at least -15 dBm
-     - -13.932 dBm
-     - hbt_bcs_res_wcs
-     - met
+     - -13.93, hbt_bcs_res_wcs
+     - -12.53 at tt, -14.03 at hbt_bcs_res_wcs
+     - -11.91 at tt, -13.26 at hbt_bcs_res_wcs
+     - -11.43 at tt, -12.85 at hbt_bcs_res_wcs
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
-     - 4.1162 deg
-     - hbt_wcs_res_wcs temp=125
-     - met
+     - 4.116, hbt_wcs_res_wcs at 125 C
+     - 4.233, hbt_wcs_res_wcs at 125 C
+     - 4.583, hbt_wcs_res_wcs at 125 C
+     - 4.726, hbt_wcs_res_wcs at 125 C
    * - band (stretch)
      - at most 6 deg
-     - 2.2911 deg
-     - hbt_wcs_res_wcs
-     - met
+     - 2.291, hbt_wcs_res_wcs
+     - 1.622 at tt, 2.331 at hbt_wcs_res_wcs
+     - 2.309 at tt, 3.054 at hbt_wcs_res_wcs
+     - 2.276 at tt, 3.016 at hbt_wcs_res_wcs
    * - sign_logic_levels
      - at least -3 dB
-     - 0.987 dB
-     - hbt_wcs_res_wcs logic_high=1.08
-     - met
-   * - safe_operating_area
+     - 0.987, hbt_wcs_res_wcs
+     - 1.986 at tt, -0.057 at hbt_wcs_res_wcs
+     - 1.505 at tt, -0.548 at hbt_wcs_res_wcs
+     - 1.507 at tt, -0.539 at hbt_wcs_res_wcs
+   * - safe_operating_area, in signoff/pending
      - at least 0 %
-     - -4.9326 %
-     - tt temp=-40
-     - missed, in signoff/pending
+     - -4.933, tt at -40 C
+     - -4.867, tt at -40 C
+     - -4.903, tt at -40 C
+     - -4.903, tt at -40 C
    * - safe_operating_area_corners
      - at least 0 %
-     - 0.0616 %
+     - 0.062, hbt_wcs_res_wcs
+     - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
+     - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
+     - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
+
+The drawn RF paths cost about 1 dB of peak gain in Magic's netlist, whose outputs couple to each other with 4.34 fF against 2.28 fF and carry about 1.5 fF more to VSS. The wire resistance that Magic leaves out costs another 0.5 dB at hbt_wcs_res_wcs and adds up to 0.8 degrees to phase_rms. On the routed paths of commit f85c3c3 the same resistances would have been 20 to 25 Ohm on each input and each output, against 0.7 to 1.8 Ohm now (section RF wiring).
+
+All eight planted faults were caught in the run of commit 51f216f. tail_shrunk read gain_rms of 1.23 to 1.62 dB, iq_sense_inverted phase_rms of 104.3 to 106.1 deg, dac_bit_weight and dac_switch_miswired a control range of 1.8 to 6.6 dB, load_resistor_open failed LVS, and the symmetry check printed its difference for each of the three one-sided faults of section Symmetry check.
+
+``make inductance`` adds the inductance of the RF paths to the project's netlist and runs the states and range benches at tt and hbt_wcs_res_wcs, without mismatch. In the clean-clone run of commit 51f216f it read the figures below, all met. The inductance of the input lines peaks the gain, so the least peak gain at hbt_wcs_res_wcs rises from -0.35 dB with the resistance alone to 0.51 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
      - hbt_wcs_res_wcs
-     - met
+   * - phase_rms
+     - 1.902 deg
+     - 2.681 deg
+   * - gain_rms
+     - 0.137 dB
+     - 0.194 dB
+   * - peak_gain
+     - 2.525 dB
+     - 0.511 dB
+   * - supply_current
+     - 8.497 mA
+     - 7.492 mA
+   * - control_range
+     - 31.49 dB
+     - 31.41 dB
 
 The run of commit 3b20ed3, the same sizes with a bias divider of 0.33 mA, read phase_rms of 2.391 deg, a control range of 31.44 dB, a peak_gain of 1.161 dB and a margin of -5.23% at tt and -40 C, and ended SIGNOFF FAIL only because the planted fault tail_shrunk could not be drawn then (section Layout). In that run the other four faults were caught. iq_sense_inverted read phase_rms of 104.0 to 106.0 deg, dac_bit_weight and dac_switch_miswired took control_range to 1.8 to 6.7 dB, and load_resistor_open failed LVS.
 

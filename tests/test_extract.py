@@ -68,13 +68,15 @@ def test_each_bipolar_terminal_gets_its_wire(magic, series):
 
 
 # The feed of qi_pair_p is a TopMetal1 bar 21.25 um long, 3 um wide and 2 um thick:
-# 2e-7 H/m * 21.25 um * (ln(42.5 / 5) + 0.5 + 0.2235 * 5 / 21.25) = 11.44 pH.
+# 2e-7 H/m * 21.25 um * (ln(42.5 / 5) + 0.5 + 0.2235 * 5 / 21.25) = 11.44 pH. Its Metal1 strap into the base pin,
+# 0.195 um long, 0.24 um wide and 0.42 um thick, adds 2e-7 H/m * 0.195 um * (ln(0.39 / 0.66) + 0.5 + 0.2235 * 0.66
+# / 0.195) = 0.03 pH.
 def test_one_bar_inductance_by_hand(series):
-    assert extract.bar_inductance(21.25, 3.0, 2.0) == pytest.approx(11.44e-12, rel=0.002)
+    assert extract.bar_inductance(21.25, 3.0, 2.0) * 1e12 == pytest.approx(11.44, rel=0.002)
     assert extract.bar_inductance(2 * 21.25, 3.0, 2.0) > 2 * 11.44e-12
     feed = next(wire for wire in series if wire.end == "qi_pair_p.b")
-    assert feed.inductance == pytest.approx(11.44e-12, rel=0.002)
-    assert 0.0 < extract.bar_inductance(0.76, 6.0, 0.49) < 0.2e-12
+    assert feed.inductance * 1e12 == pytest.approx(11.47, rel=0.002)
+    assert 0.0 < extract.bar_inductance(0.76, 6.0, 0.49) * 1e12 < 0.2
     assert extract.bar_inductance(0.0, 6.0, 0.49) == 0.0
 
 
