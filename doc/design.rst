@@ -383,7 +383,7 @@ Each input device has a feed column 3 um wide beside its collector and emitter, 
 
 Each input collector reaches its two quad emitters through Metal5. The two quads stand in one column, one in each row, and a Metal5 bridge as wide as their emitters joins them across both output tracks. Both quad rows share their column starts, so quads of unequal size still stand one above the other. The collector rises on a Metal5 column 3 um wide beside the bridge and joins it at its middle, halfway between the two emitters, so both sign states see the same link. The input devices are wider than the quads, so each column meets its collector at another place. The Via4 and Metal5 over each collector keep to a window of its column as wide as the narrowest meeting, 2.43 um, so that all four links are drawn alike.
 
-OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors, whose landings cover that width. It is doubled in Metal4 with Via3 arrays along its length, except within 0.24 um of either plate and under the collector links. Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. Metal4 under the links took the coupling of each collector to the outputs from 3.7 to 5.9 fF, and phase_rms in the sign-off from 3.67 to 4.38 deg (runs of commit b89a368 and of its parent's layout). The loads keep the wiring of section Layout.
+OUTP and OUTN are TopMetal1 lines 6 um wide that stand 4 um apart about the mirror axis. At the 1.64 um TopMetal1 space their coupling in Magic's extraction was 5.02 fF, and at 4 um it is 4.34 fF, against 2.28 fF for the routed port wires of commit f85c3c3. Both run from the top edge to the far side of the OUTN track. Each drops onto its own track through a plate of Metal4 and Metal5 that reaches from its track to within 0.24 um of the middle between the tracks, so the OUTN plate is the image of the OUTP plate about that middle. The current of OUTN runs 2.2 um further down the same line, 0.007 Ohm. The I quads sit nearer the OUTP tap and the Q quads nearer the OUTN tap by the same amount, so the differential path of each VGA has the same length. Each track is at least 2 um wide and runs over the whole of its outermost collectors, whose landings cover that width. It is doubled in Metal4 with Via3 arrays along its length, except within 0.24 um of either plate and under the collector links. Metal4 beside the other output's plate took the coupling of OUTP and OUTN from 5.02 to 7.53 fF. Metal4 under the links took the coupling of each collector to the two outputs from 3.5 to 4.5 fF to 4.9 to 6.8 fF, and phase_rms in the sign-off from 3.67 to 4.38 deg (runs of commit b89a368 and of its parent's layout). The loads keep the wiring of section Layout.
 
 The generator refuses a layout in which a path from a port to a device terminal reaches 2 Ohm, and one in which a TopMetal1 or Metal5 shape of an RF net comes within the layer's space of another net. The resistances use the typical sheet resistances of the IHP SG13G2 open source Process Specification (Rev. 1.2, section 2.13), 110 mOhm per square for Metal1, 88 for Metal2 to Metal5 and 18 for TopMetal1, and its resistances per cut (section 2.14), 9 Ohm for Via1 to Via4 and 2.2 Ohm for TopVia1. The TopVia1 and TopMetal1 rules come from the IHP SG13G2 Open Source Layout Rules (Rev. 0.4, sections 5.21 and 5.22). ``ilisize rf`` prints every RF path with its wires, cuts and resistance.
 
@@ -1021,88 +1021,88 @@ The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1
 CI
 --
 
-.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and runs the whole sign-off, then prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50 minutes with every range run sweeping all 16 amplitude codes.
+.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and the whole sign-off, then the project's own checks ``make inductance`` and ``make symmetry``, and prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50.
 
-Earlier clean clones missed the 60 minutes on 2 cores. Commit 33387ff, with the first table and every range run forced to sweep all 16 codes, took 62.7 min under ``taskset -c 0,1`` and 28.5 min on all 8 cores, and commit a88ca19, with the refined table, took 63.9 min on 2 cores. In both, the range runs and the two DAC faults held more than half of the CPU time, at about 0.33 CPU-s a state.
+A clean clone of commit 2bdae63 ran .ci/run under ``taskset -c 0,1`` with an empty HOME, alone on the machine. It exited 0 in 63.9 min and ended SIGNOFF OPEN, with only safe_operating_area open and all eight faults caught. That is over the 60 minutes that CI allows on 2 cores and the 50 that the plan asks for. The last clean clone measured alone on 2 cores before, of commit cf219d8, took 47.7 min.
 
-Three changes since then cut that time. The transition and compression benches run at 24 points a carrier period, and the compression bench no longer runs -18 dBm (section Transient benches). The DAC switches are drawn in fingers of two units (section Layout), which takes the extracted cell from 542 lv MOS and 3,705 equations to 436 and 3,144.
+.. list-table::
+   :header-rows: 1
 
-A clean clone of commit cf219d8 ran with an empty HOME under ``taskset -c 0,1`` while the machine's other six cores stayed idle. It exited 0 in 47.7 min and ended SIGNOFF OPEN, with only safe_operating_area open and all five faults caught. A poller read the CPU time of every ngspice process of the run from /proc once a second, which the table gives a bench. The 30 range runs swept 6,720 states, 208 to 256 a run, at 0.25 CPU-s a state with the reading of the netlist.
+   * - part of the run of commit 2bdae63 on 2 cores
+     - wall time
+   * - install
+     - 35 s
+   * - netlist and layout
+     - 9 s
+   * - tests
+     - 4.9 min
+   * - sign-off, of which the spec check 36.8 min and the eight faults 19.3 min
+     - 56.7 min
+   * - own checks, inductance and symmetry
+     - 1.6 min
+   * - whole run
+     - 63.9 min
+
+A poller read the CPU time of every ngspice process of the run from /proc once a second. The table gives it by bench, with the run of commit cf219d8 beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU-s
-     - CPU-s a run
+     - CPU-s, 2bdae63
+     - CPU-s, cf219d8
    * - states, 27 C, corners, samples and logic level
      - 40
+     - 296
      - 303
-     - 7.6
    * - states, -40 and 125 C
      - 10
+     - 284
      - 278
-     - 27.8
-   * - range
+   * - range, every run at all 256 states
      - 30
-     - 1700
-     - 56.7
+     - 2264
+     - 1700, 6,720 states
    * - band
      - 5
+     - 42
      - 40
-     - 7.9
    * - transition
      - 5
+     - 599
      - 417
-     - 83.4
    * - compression
      - 5
+     - 445
      - 275
-     - 55.0
-   * - safe operating area, 27 C at every corner and tt at -40, 27 and 125 C
+   * - safe operating area
      - 8
+     - 327
      - 312
-     - 39.0
    * - fault tail_shrunk, states
      - 30
+     - 208
      - 150
-     - 5.0
    * - fault iq_sense_inverted, states
      - 30
+     - 249
      - 186
-     - 6.2
    * - fault dac_bit_weight, range
      - 30
+     - 627
      - 587
-     - 19.6
    * - fault dac_switch_miswired, range
      - 30
+     - 793
      - 687
-     - 22.9
+   * - own check inductance, states and range at tt and hbt_wcs_res_wcs
+     - 4
+     - 165
+     - 
    * - all ngspice runs of the whole run
      - 
+     - 6334
      - 4962
-     - 
 
-.. list-table::
-   :header-rows: 1
-
-   * - part of the run of commit cf219d8 on 2 cores
-     - wall time
-   * - install
-     - 35 s
-   * - netlist and layout
-     - 8 s
-   * - tests
-     - 96 s
-   * - state table of the rebuilt check, DRC, LVS, extraction and benches
-     - 29.3 min, of which the benches 29.0 min as the sign-off reports them
-   * - five planted faults
-     - 16.0 min
-   * - whole run
-     - 47.7 min
-
-The state table of commit 3b20ed3 meets both limits down to the lowest amplitude code in most samples, so every range run now sweeps all 256 states, which the estimate above puts at about 49.7 min on 2 cores. The tests grew by the real trial of the committed sizes, the layout tests of unequal and short DAC fingers and the split test, about 47 s on two cores by ``pytest --durations`` with a warm PCell cache, while another run used two other cores, of which the trial of the committed sizes took 29 s and the split test 12 s. No clean clone of a commit since cf219d8 ran alone on 2 cores. The run of commit bcd2cef shared its 2 cores with another run (section Optimiser), and a clean clone of commit 2290433 ran on all 8 cores. Its tests took 3.6 min there and its spec check 617 s, and its faults were still running when this was written, so its last line and its wall time are not known.
-
-The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, 42 CPU-s. The plan's 50 minutes hold with the range runs as the committed table leaves them. With every range run at 16 codes, the 20 runs that stopped after 13 codes would add 960 states, about 230 CPU-s at the cost above, and the run would come to about 49.7 min on 2 cores by that estimate, at the edge of the 50. A clean clone of commit a1b2817, the same benches, with the range stop limits of the clean runs raised as in the run of 33387ff, took 61.7 min under ``taskset -c 0,1``, and the same clone unchanged 60.1 min. Both ran while a third clone used four of the other six cores and a fourth the remaining two, and their sign-off benches took 39.2 and 41.1 min against 29.0 min alone, so they measure the load of the machine as much as the run. A full-sweep run alone on 2 cores was not made. A clean clone of commit cf219d8 with the raised stop limits ran alone on all 8 cores, and every one of its 30 range runs swept all 256 states. It exited 0 in 24.6 min and ended SIGNOFF OPEN, with only safe_operating_area open, all five faults caught and the same figures as the 2-core run, the control range included, 23.01 dB. Its tests took 1.7 min, its benches 10.1 min and its faults 11.8 min.
+Most of the growth lies in three places. Every range run now sweeps all 256 states, 0.295 CPU-s a state against 0.253. The transition and compression benches cost 44% and 62% more a run on the project's extracted netlist than on Magic's of commit cf219d8. The cause was not found in this run. The eight faults took 19.3 min, of which their ngspice runs make 15.6 min on 2 cores, against 16.0 and 13.4 min for the five faults of commit cf219d8. The rest holds the builds, each with its own extraction, and the three symmetry faults. The own checks took 1.6 min, and the tests grew by the RF, extraction and symmetry tests to 4.9 min. The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, about 40 CPU-s.

@@ -270,7 +270,7 @@ def output_feeds(drawing, placed, tracks, outline):
     # Both straps stop short of both plates: their own plate's cuts join the track there, and beside the other plate
     # a strap couples the two outputs. They also stop under every collector link that crosses either track, so that
     # they stay alike. Straps under the links took the coupling of each collector to the outputs in Magic's extraction
-    # from 3.7 to 5.9 fF and phase_rms in the sign-off from 3.67 to 4.38 deg.
+    # from 3.5 to 4.5 fF to 4.9 to 6.8 fF and phase_rms in the sign-off from 3.67 to 4.38 deg.
     links = [box for net, layer, box in drawing.shapes if layer == METAL5 and net.endswith(("_collector_p", "_collector_n"))]
     blocked = sorted([(box[0] - CLEARANCE, box[2] + CLEARANCE) for box in links
                       if any(box[1] <= track[1] and box[3] >= track[3] for track in tracks.values())]
