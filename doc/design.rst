@@ -866,7 +866,7 @@ A second netlist, build/extracted/vector_modulator_rlc.spice, adds the inductanc
      - 1.43 Ohm
      - 15.0 pH
 
-The quad bases are reached over thin routes with a single cut at each layer change, so each sees the follower's output through up to 31.6 Ohm. The figures are those of ``ilisize extract`` on commit 51f216f. tests/test_extract.py holds that every element of Magic's netlist is kept with its value, compares the input feed with a hand calculation of its resistance and inductance, and compares the states bench on Magic's netlist with one emitter wire put in by ``ilisize extract`` and by hand.
+The quad bases are reached over thin routes with a single cut at each layer change, so each sees the follower's output through up to 31.6 Ohm. The figures are those of ``ilisize extract`` on commit 51f216f. tests/test_extract.py holds that every element of Magic's netlist is kept with its value, compares the input feed with a hand calculation of its resistance and inductance, and compares the states bench on Magic's netlist with one emitter wire put in by ``ilisize extract`` and the same wire written into the netlist text by the test itself.
 
 Symmetry check
 --------------

@@ -130,7 +130,7 @@ def test_a_terminal_on_another_net_than_its_wire_fails(magic):
         extract.inserted(magic, [wire], inductance=False)
 
 
-# One emitter wire put in by the tool and the same wire put into Magic's netlist by hand read the same gains.
+# One emitter wire put in by the tool and the same wire written into the text of Magic's netlist read the same gains.
 def test_states_bench_with_one_emitter_wire_matches_the_hand_edit(magic, tmp_path):
     line = "Xqi_pair_p i_collector_p INIP i_tail VSS npn13g2 nx=4"
     assert magic.count(line) == 1
