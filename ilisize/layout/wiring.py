@@ -2,7 +2,7 @@ import gdstk
 
 from ..errors import IlisizeError
 from .geometry import (METAL2, METAL3, METAL4, PAD, PIN, TEXT, VIA2, VIA3, centred, checked_vias,
-                       current_limits, inside, overlap, snap, snap_up, via_array, via_side, wire_width)
+                       inside, overlap, snap, snap_up, via_array, via_side, wire_width)
 from .placement import output_track_y
 from .router import Pin
 
