@@ -90,6 +90,11 @@ def heavy_landing(drawing, name):
     return sum(rf.CUT[layer] / len(via_array(layer, box)) for box in boxes[:1] for layer in (VIA2, VIA3))
 
 
+def joined(start, end, pieces):
+    """The pieces of a path as one wire in series from start to end."""
+    return Series(start, end, sum(piece.resistance() for piece in pieces), sum(piece_inductance(piece) for piece in pieces))
+
+
 def wires(drawing, design):
     """Every wire to an npn13G2 terminal, as Series, with the taps that paths from one start share."""
     found, taps = [], {}
@@ -100,23 +105,17 @@ def wires(drawing, design):
         if device not in bipolar:
             continue
         shared, own = path.pieces[:path.shared], path.pieces[path.shared:]
-        start = path.start.split(".")
         if path.start.startswith("port"):
             tap = f"{path.net}_tap" if shared else path.net
             if shared and tap not in taps:
-                taps[tap] = Series(path.net, tap, sum(piece.resistance() for piece in shared),
-                                   sum(piece_inductance(piece) for piece in shared))
-            found.append(Series(tap, f"{device}.{pin}", sum(piece.resistance() for piece in own),
-                                sum(piece_inductance(piece) for piece in own)))
+                taps[tap] = joined(path.net, tap, shared)
+            found.append(joined(tap, path.end, own))
         else:
-            source = ".".join(start)
-            if source not in done:
-                found.append(Series(path.net, source, sum(piece.resistance() for piece in shared),
-                                    sum(piece_inductance(piece) for piece in shared)))
-                done.add(source)
-            found.append(Series(path.net, f"{device}.{pin}", sum(piece.resistance() for piece in own),
-                                sum(piece_inductance(piece) for piece in own)))
-        done.add(f"{device}.{pin}")
+            if path.start not in done:
+                found.append(joined(path.net, path.start, shared))
+                done.add(path.start)
+            found.append(joined(path.net, path.end, own))
+        done.add(path.end)
     router = drawing.router
     for net, pins in drawing.pins.items():
         if net in SUPPLIES:
