@@ -7,7 +7,7 @@ CELL := vector_modulator
 SIZES := sizes/$(CELL).toml
 SOURCES := $(wildcard ilisize/*.py ilisize/layout/*.py) pyproject.toml
 
-.PHONY: all netlist layout extract table characterise size optimise signoff inductance symmetry test clean
+.PHONY: all netlist layout extract table characterise size optimise signoff inductance symmetry spacing test clean
 
 all: signoff
 
@@ -69,6 +69,11 @@ inductance: build/extracted/$(CELL)_rc.spice
 
 symmetry: cells/$(CELL).spice build/gds/$(CELL).gds
 	$(ILISIZE) check symmetry --netlist cells/$(CELL).spice --gds build/gds/$(CELL).gds
+
+# The kit's DRC deck, which the sign-off runs, finds no pair of wide lines too close, so the wide-line spacing rules
+# are checked here as well.
+spacing: build/gds/$(CELL).gds
+	$(ILISIZE) check spacing --gds build/gds/$(CELL).gds
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

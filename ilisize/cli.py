@@ -52,6 +52,14 @@ def check(arguments):
             raise IlisizeError("the cell is not symmetric: " + "; ".join(found))
         print("symmetric: the I and Q VGAs and the P and N halves of each match in the netlist and in the drawn RF paths")
         return
+    if arguments.name == "spacing":
+        from . import spacing
+        found = spacing.check(arguments.gds)
+        print(spacing.table_text(found))
+        missed = [rule for rule, count, _, _ in found if count]
+        if missed:
+            raise IlisizeError(f"the layout {arguments.gds} misses the wide-line spacing {', '.join(missed)}")
+        return
     from . import extract as extract_module
     found = extract_module.check(arguments.netlist or f"build/extracted/{CELL}_rlc.spice")
     for corner, row, value, limit, met in found:
@@ -141,7 +149,7 @@ def main(argv=None):
     step.add_argument("--inductance", default=f"build/extracted/{CELL}_rlc.spice")
     step.set_defaults(run=extract)
     step = steps.add_parser("check", help="run one of the project's own checks")
-    step.add_argument("name", choices=("inductance", "symmetry"))
+    step.add_argument("name", choices=("inductance", "symmetry", "spacing"))
     step.add_argument("--netlist", help=f"default build/extracted/{CELL}_rlc.spice for inductance, cells/{CELL}.spice "
                                         "for symmetry")
     step.add_argument("--gds", default=f"build/gds/{CELL}.gds")

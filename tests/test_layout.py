@@ -5,7 +5,7 @@ import gdstk
 import planted
 import pytest
 
-from ilisize import CELL, circuit, layout, sizes
+from ilisize import CELL, circuit, layout, sizes, spacing
 from ilisize.errors import IlisizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +28,11 @@ def test_floorplan_area_is_the_drawn_area(drawn):
     assert plan["width"] == pytest.approx(x1 - x0, abs=1e-3)
     assert plan["height"] == pytest.approx(y1 - y0, abs=1e-3)
     assert plan["area"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
+
+
+def test_drawn_cell_keeps_the_wide_line_spacing(drawn):
+    path, _ = drawn
+    assert [(rule, count, least) for rule, count, least, _ in spacing.check(path) if count] == []
 
 
 def test_every_port_is_labelled_on_metal(drawn):

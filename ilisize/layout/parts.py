@@ -11,8 +11,8 @@ import gdstk
 
 from ..errors import IlisizeError
 from .currents import pin_currents
-from .geometry import (BIPOLAR_GAP, CONT, GAP, GATPOLY, GRID, LANDING, METAL1, METAL2, METAL4, METAL5, TOPMETAL1,
-                       TOPVIA1, VIA1, VIA4, Transform, centred, checked_vias, current_limits, overlap, snap,
+from .geometry import (BIPOLAR_GAP, CLEARANCE, CONT, GAP, GATPOLY, GRID, LANDING, METAL1, METAL2, METAL4, METAL5,
+                       TOPMETAL1, TOPVIA1, VIA1, VIA4, Transform, centred, checked_vias, current_limits, overlap, snap,
                        translation, via_array, via_column, via_row)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -205,7 +205,9 @@ def npn_part(device, library=None, flows=None):
     part.landings["c"] = [(2, landing)]
     y = (base[1] + base[3]) / 2
     part.shapes += via_row(VIA1, base[0], base[2], y)
-    part.landings["b"] = [(2, (base[0], base[3] - LANDING, base[2], base[3]))]
+    # the base landing keeps the wide-metal spacing from the emitter's Metal2 above it
+    base_top = NPN_EMITTER_Y[0] - CLEARANCE
+    part.landings["b"] = [(2, (base[0], base_top - LANDING, base[2], base_top))]
     part.landings["e"] = [(2, emitter)]
     part.terminals = {"c": (METAL1, collector), "b": (METAL1, base), "e": (METAL2, emitter)}
     for _, box in part.landings["c"] + part.landings["b"]:
@@ -215,7 +217,7 @@ def npn_part(device, library=None, flows=None):
             raise IlisizeError(f"{device.name}: the npn13G2 PCell no longer leaves room for the base feed")
         # the base pin and its landing run on into the feed column
         part.shapes.append((METAL1, (base[2] - 0.2, base[1], feed[0] + 0.2, base[3])))
-        part.shapes.append((METAL2, (base[0], base[3] - LANDING, feed[0] + 0.2, base[3])))
+        part.shapes.append((METAL2, (base[0], base_top - LANDING, feed[0] + 0.2, base_top)))
         part.shapes += [(METAL1, feed), (METAL2, feed)] + via_array(VIA1, feed)
         part.feed = feed
     return part
@@ -229,7 +231,7 @@ def mos_part(device, library=None, flows=None):
     drawn = fingers * pitch + 0.3
     reach = max(drawn, LANDING)
     left = -0.27 if device.model == "sg13_hv_nmos" else 0.0
-    footprint = (left, -1.6, reach + 0.21 + LANDING, height + 0.21 + LANDING)
+    footprint = (left, -1.6, reach + CLEARANCE + LANDING, height + 0.21 + LANDING)
     part = Part(device.name, footprint, nets=dict(device.pins),
                 gap=BIPOLAR_GAP if device.model == "sg13_hv_nmos" else GAP,
                 needs=[(device.model, device.parameters)], currents=pin_currents(device, flows) if flows else {})
@@ -253,9 +255,10 @@ def mos_part(device, library=None, flows=None):
     shapes += via_row(VIA1, bus[0], bus[2], -0.7)
     source_landing = (0.0, -1.6, reach, -0.5)
     shapes.append((METAL2, source_landing))
-    # drain strips up through vias to a Metal2 bus
-    drain_bus = (0.0, -0.29, reach + 0.21 + LANDING, top)
-    drain_block = (reach + 0.21, -1.6, reach + 0.21 + LANDING, top + 0.21 + LANDING)
+    # drain strips up through vias to a Metal2 bus, which keeps the wide-metal spacing from both landings
+    gate_landing = (0.0, top + 0.21, reach, top + 0.21 + LANDING)
+    drain_bus = (0.0, source_landing[3] + CLEARANCE, reach + CLEARANCE + LANDING, gate_landing[1] - CLEARANCE)
+    drain_block = (reach + CLEARANCE, -1.6, reach + CLEARANCE + LANDING, gate_landing[3])
     for box in strips[1::2]:
         centre = (box[0] + box[2]) / 2
         # a short finger's pad reaches below the channel, for the Metal1 minimum area
@@ -280,7 +283,6 @@ def mos_part(device, library=None, flows=None):
         metal = (middle - 0.2, metal[1], middle + 0.2, metal[3])
     shapes.append((METAL1, metal))
     shapes += via_row(VIA1, metal[0], metal[2], contact_y, margin=0.055)
-    gate_landing = (0.0, top + 0.21, reach, top + 0.21 + LANDING)
     shapes.append((METAL2, gate_landing))
     part.landings = {"s": [(2, source_landing)], "d": [(2, drain_block), (2, drain_bus)], "g": [(2, gate_landing)]}
     return part
