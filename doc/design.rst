@@ -893,10 +893,17 @@ Three [[fault]] entries plant the one-sided survivors of the mutant draws of the
 
 The bias divider is shared by both VGAs and has no image, so the check cannot see the survivor bias_divider_bottom, which stays in signoff/pending.
 
+Spacing check
+-------------
+
+Every Metal2 landing of a part is wider than 0.39 um, so two landings that face each other for more than 1 um keep the 0.24 um of rule M2.e of the IHP SG13G2 Open Source Layout Rules (section 5.17), and not the 0.21 um of M2.b. In a MOS part the drain bus starts 0.24 um above the source landing and ends 0.24 um below the gate landing, and the drain block stands 0.24 um to the right of both. In an npn13G2 part the base landing ends 0.24 um below the emitter's Metal2, and the collector landing starts 0.24 um above it.
+
+The kit's KLayout deck, which the drc check of the sign-off runs, checks each wide-line rule of a layer (M1.e, M1.f, Mn.e and Mn.f) by the separation of the layer from its own wide part. Run on two test pairs of Metal2 lines, the deck found a 0.3 um line 0.21 um from a 1 um line, but not two 1 um lines 0.21 um apart. ``ilisize check spacing`` (``make spacing``) checks those rules on Metal1 to Metal5 of the GDS with KLayout's Python module, on both kinds of pair, and prints each rule with its count, its least space and its first places. It read 84 M2.e pairs, the closest 0.210 um apart, on the layout of commit e5de5f0, and none on commit 93d0524. .ci/run fails on a miss, and the row ilisize:tool:wide_spacing of signoff/pending names the gap in the deck. tests/test_spacing.py holds pairs just under and at each space, width and run, a narrow line on either side of a wide one, the least of two spaces drawn in both orders, and a missing, a garbled and a cellless layout, which must fail.
+
 Sign-off
 --------
 
-``signoff run signoff/vector_modulator.toml`` judges the cell on the project's own extracted netlist of section Extracted netlist. The table gives the worst figure of each row, and the figure at tt where the row has no samples, in four runs. The run of commit 2290433 is .ci/run on a clean clone on all 8 cores, with the RF paths that the router drew and Magic's netlist. The run of commit da53891 has the RF paths drawn by their own stage and Magic's netlist. The third ran the layout of commit da53891 on the netlist that ``ilisize extract`` writes, with the wire resistance at every npn13G2 terminal, before that step was committed in b89a368. The last is ``make signoff`` on commit 51f216f on cores 2 to 7. The three later runs shared the machine with other runs. Every spec check ended OPEN, with every row met but safe_operating_area, which stands in signoff/pending.
+``signoff run signoff/vector_modulator.toml`` judges the cell on the project's own extracted netlist of section Extracted netlist. The table gives the worst figure of each row, and the figure at tt where the row has no samples, in five runs. The run of commit 2290433 is .ci/run on a clean clone on all 8 cores, with the RF paths that the router drew and Magic's netlist. The run of commit da53891 has the RF paths drawn by their own stage and Magic's netlist. The third ran the layout of commit da53891 on the netlist that ``ilisize extract`` writes, with the wire resistance at every npn13G2 terminal, before that step was committed in b89a368. The fourth is ``make signoff`` on commit 51f216f on cores 2 to 7. The three runs after the first shared the machine with other runs. The last is .ci/run on a clean clone of commit 93d0524, whose landings keep the wide-line spacing of section Spacing check, on all 8 cores. Every spec check ended OPEN, with every row met but safe_operating_area, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -907,39 +914,46 @@ Sign-off
      - da53891, drawn paths, Magic's netlist
      - da53891's layout, the project's netlist
      - 51f216f, the project's netlist
+     - 93d0524, the project's netlist
    * - phase_rms
      - at most 6 deg
      - 2.347, tt sample 2
      - 2.897, tt sample 10
      - 3.669, tt sample 10
      - 3.790, tt sample 10
+     - 3.687, tt sample 10
    * - gain_rms
      - at most 1 dB
      - 0.401, tt sample 23
      - 0.297, tt sample 15
      - 0.317, tt sample 4
      - 0.330, tt sample 15
+     - 0.332, tt sample 4
    * - peak_gain
      - at least -3 dB
      - 1.179, hbt_wcs_res_wcs
      - 2.172 at tt, 0.140 at hbt_wcs_res_wcs
      - 1.686 at tt, -0.357 at hbt_wcs_res_wcs
      - 1.683 at tt, -0.352 at hbt_wcs_res_wcs
+     - 1.685 at tt, -0.350 at hbt_wcs_res_wcs
    * - control_range
      - at least 20 dB
      - 31.31, tt sample 12
      - 31.05, tt sample 3
      - 30.92, tt sample 12
      - 30.81, tt sample 12
+     - 30.73, tt sample 3
    * - supply_current
      - at most 15 mA
      - 9.684, hbt_bcs_res_bcs
      - 8.547 at tt, 9.754 at hbt_bcs_res_bcs
      - 8.546 at tt, 9.752 at hbt_bcs_res_bcs
      - 8.497 at tt, 9.696 at hbt_bcs_res_bcs
+     - 8.497 at tt, 9.696 at hbt_bcs_res_bcs
    * - core_area
      - at most 20000 um2
      - 16196
+     - 16382
      - 16382
      - 16382
      - 16382
@@ -949,11 +963,13 @@ Sign-off
      - 0.293 at tt, 0.327 at hbt_wcs_res_wcs
      - 0.300 at tt, 0.334 at hbt_wcs_res_wcs
      - 0.308 at tt, 0.344 at hbt_wcs_res_wcs
+     - 0.307 at tt, 0.343 at hbt_wcs_res_wcs
    * - ip1db (stretch)
      - at least -15 dBm
      - -13.93, hbt_bcs_res_wcs
      - -12.53 at tt, -14.03 at hbt_bcs_res_wcs
      - -11.91 at tt, -13.26 at hbt_bcs_res_wcs
+     - -11.43 at tt, -12.85 at hbt_bcs_res_wcs
      - -11.43 at tt, -12.85 at hbt_bcs_res_wcs
    * - phase_rms at -40 and 125 C (stretch)
      - at most 6 deg
@@ -961,22 +977,26 @@ Sign-off
      - 4.233, hbt_wcs_res_wcs at 125 C
      - 4.583, hbt_wcs_res_wcs at 125 C
      - 4.726, hbt_wcs_res_wcs at 125 C
+     - 4.722, hbt_wcs_res_wcs at 125 C
    * - band (stretch)
      - at most 6 deg
      - 2.291, hbt_wcs_res_wcs
      - 1.622 at tt, 2.331 at hbt_wcs_res_wcs
      - 2.309 at tt, 3.054 at hbt_wcs_res_wcs
      - 2.276 at tt, 3.016 at hbt_wcs_res_wcs
+     - 2.271 at tt, 3.012 at hbt_wcs_res_wcs
    * - sign_logic_levels
      - at least -3 dB
      - 0.987, hbt_wcs_res_wcs
      - 1.986 at tt, -0.057 at hbt_wcs_res_wcs
      - 1.505 at tt, -0.548 at hbt_wcs_res_wcs
      - 1.507 at tt, -0.539 at hbt_wcs_res_wcs
+     - 1.508 at tt, -0.538 at hbt_wcs_res_wcs
    * - safe_operating_area, in signoff/pending
      - at least 0 %
      - -4.933, tt at -40 C
      - -4.867, tt at -40 C
+     - -4.903, tt at -40 C
      - -4.903, tt at -40 C
      - -4.903, tt at -40 C
    * - safe_operating_area_corners
@@ -985,12 +1005,13 @@ Sign-off
      - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
      - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
      - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
+     - 0.067 at tt, 0.060 at hbt_wcs_res_wcs
 
 The drawn RF paths cost about 1 dB of peak gain in Magic's netlist, whose outputs couple to each other with 4.34 fF against 2.28 fF and carry about 1.5 fF more to VSS. The wire resistance that Magic leaves out costs another 0.5 dB at hbt_wcs_res_wcs and adds up to 0.8 degrees to phase_rms. On the routed paths of commit f85c3c3 the same resistances would have been 20 to 25 Ohm on each input and each output, against 0.7 to 1.8 Ohm now (section RF wiring).
 
-All eight planted faults were caught in the run of commit 51f216f. tail_shrunk read gain_rms of 1.23 to 1.62 dB, iq_sense_inverted phase_rms of 104.3 to 106.1 deg, dac_bit_weight and dac_switch_miswired a control range of 1.8 to 6.6 dB, load_resistor_open failed LVS, and the symmetry check printed its difference for each of the three one-sided faults of section Symmetry check.
+All eight planted faults were caught in the run of commit 93d0524. tail_shrunk read gain_rms of 1.20 to 1.64 dB, iq_sense_inverted phase_rms of 104.3 to 106.0 deg, dac_bit_weight and dac_switch_miswired a control range of 1.8 to 6.7 dB, load_resistor_open failed LVS, and the symmetry check printed its difference for each of the three one-sided faults of section Symmetry check.
 
-``make inductance`` adds the inductance of the RF paths to the project's netlist and runs the states and range benches at tt and hbt_wcs_res_wcs, without mismatch. In the clean-clone run of commit 51f216f it read the figures below, all met. The inductance of the input lines peaks the gain, so the least peak gain at hbt_wcs_res_wcs rises from -0.35 dB with the resistance alone to 0.51 dB.
+``make inductance`` adds the inductance of the RF paths to the project's netlist and runs the states and range benches at tt and hbt_wcs_res_wcs, without mismatch. In the clean-clone run of commit 93d0524 it read the figures below, all met. The inductance of the input lines peaks the gain, so the least peak gain at hbt_wcs_res_wcs rises from -0.35 dB with the resistance alone to 0.51 dB.
 
 .. list-table::
    :header-rows: 1
@@ -999,20 +1020,20 @@ All eight planted faults were caught in the run of commit 51f216f. tail_shrunk r
      - tt
      - hbt_wcs_res_wcs
    * - phase_rms
-     - 1.902 deg
-     - 2.681 deg
+     - 1.897 deg
+     - 2.677 deg
    * - gain_rms
-     - 0.137 dB
+     - 0.136 dB
      - 0.194 dB
    * - peak_gain
-     - 2.525 dB
-     - 0.511 dB
+     - 2.526 dB
+     - 0.512 dB
    * - supply_current
      - 8.497 mA
      - 7.492 mA
    * - control_range
      - 31.49 dB
-     - 31.41 dB
+     - 31.40 dB
 
 The run of commit 3b20ed3, the same sizes with a bias divider of 0.33 mA, read phase_rms of 2.391 deg, a control range of 31.44 dB, a peak_gain of 1.161 dB and a margin of -5.23% at tt and -40 C, and ended SIGNOFF FAIL only because the planted fault tail_shrunk could not be drawn then (section Layout). In that run the other four faults were caught. iq_sense_inverted read phase_rms of 104.0 to 106.0 deg, dac_bit_weight and dac_switch_miswired took control_range to 1.8 to 6.7 dB, and load_resistor_open failed LVS.
 
@@ -1021,7 +1042,7 @@ The first table, rounded from a·|cos θ| and a·|sin θ|, missed phase_rms in 1
 CI
 --
 
-.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and the whole sign-off, then the project's own checks ``make inductance`` and ``make symmetry``, and prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50.
+.ci/run installs the Python environment, builds the netlist and the layout, runs the tests and the whole sign-off, then the project's own checks ``make inductance``, ``make symmetry`` and ``make spacing``, and prints signoff/pending. It must end within 60 minutes on a 2-core machine, and the plan asks for 50.
 
 A clean clone of commit 2bdae63 ran .ci/run under ``taskset -c 0,1`` with an empty HOME, alone on the machine. It exited 0 in 63.9 min and ended SIGNOFF OPEN, with only safe_operating_area open and all eight faults caught. That is over the 60 minutes that CI allows on 2 cores and the 50 that the plan asks for. The last clean clone measured alone on 2 cores before, of commit cf219d8, took 47.7 min.
 
@@ -1106,3 +1127,5 @@ A poller read the CPU time of every ngspice process of the run from /proc once a
      - 4962
 
 Most of the growth lies in three places. Every range run now sweeps all 256 states, 0.295 CPU-s a state against 0.253. The transition and compression benches cost 44% and 62% more a run on the project's extracted netlist than on Magic's of commit cf219d8. The cause was not found in this run. The eight faults took 19.3 min, of which their ngspice runs make 15.6 min on 2 cores, against 16.0 and 13.4 min for the five faults of commit cf219d8. The rest holds the builds, each with its own extraction, and the three symmetry faults. The own checks took 1.6 min, and the tests grew by the RF, extraction and symmetry tests to 4.9 min. The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, about 40 CPU-s.
+
+A clean clone of commit 93d0524 ran .ci/run on all 8 cores with an empty HOME. It exited 0 in 27.8 min and ended SIGNOFF OPEN, with only safe_operating_area open and all eight faults caught. Outside that run, on the same machine, ``ilisize check spacing`` took 0.7 s and tests/test_spacing.py 0.4 s on one core. Commit 93d0524 was not run on 2 cores.

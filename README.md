@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT`.
 | `make` | builds the Python environment, writes cells/vector_modulator.spice and build/gds/vector_modulator.gds from sizes/vector_modulator.toml, and runs `signoff run signoff/vector_modulator.toml` |
 | `make test` | builds the Python environment and runs the tests |
 
-`make extract` writes the extracted netlist that the sign-off simulates, Magic's with the resistance of every wire drawn to an npn13G2 terminal, and a second with the inductance of the RF paths as well. `make inductance` runs the states and range benches on that second netlist, which the sign-off cannot take, and `make symmetry` compares the I and Q VGAs and the P and N halves of each in the netlist and in the drawn RF paths; .ci/run runs both after the sign-off. `make table` rewrites the committed state table, `make characterise` the committed npn13G2 characterisation and `make size` the sizes file, and no other target touches them. `make optimise` runs the least-area study and its random baseline under build/optimise and plots their convergence in doc/optimise_convergence.png. The steps also run alone as `ilisize characterise`, `ilisize size`, `ilisize table`, `ilisize optimise`, `ilisize netlist`, `ilisize layout`, `ilisize extract` and `ilisize check`, and `ilisize rf` prints every RF path of the drawn cell with its wires, cuts and resistance.
+`make extract` writes the extracted netlist that the sign-off simulates, Magic's with the resistance of every wire drawn to an npn13G2 terminal, and a second with the inductance of the RF paths as well. `make inductance` runs the states and range benches on that second netlist, which the sign-off cannot take, `make symmetry` compares the I and Q VGAs and the P and N halves of each in the netlist and in the drawn RF paths, and `make spacing` checks the wide-line spacing rules of Metal1 to Metal5, which the kit's DRC deck misses between two wide lines; .ci/run runs all three after the sign-off. `make table` rewrites the committed state table, `make characterise` the committed npn13G2 characterisation and `make size` the sizes file, and no other target touches them. `make optimise` runs the least-area study and its random baseline under build/optimise and plots their convergence in doc/optimise_convergence.png. The steps also run alone as `ilisize characterise`, `ilisize size`, `ilisize table`, `ilisize optimise`, `ilisize netlist`, `ilisize layout`, `ilisize extract` and `ilisize check`, and `ilisize rf` prints every RF path of the drawn cell with its wires, cuts and resistance.
 
 ## Sign-off
 
