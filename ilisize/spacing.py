@@ -9,9 +9,9 @@ from .layout.geometry import METAL1, METAL2, METAL3, METAL4, METAL5
 # Wide-line spacing of the IHP SG13G2 Open Source Layout Rules, sections 5.16 and 5.17: a rule holds where at least
 # one of two lines is wider than its width and they run side by side for more than its run.
 # name: (layer, width, run, space) in um
-RULES = {}
-for number, layer in enumerate((METAL1, METAL2, METAL3, METAL4, METAL5), start=1):
-    RULES[f"M{number}.e"] = (layer, 0.3 if number == 1 else 0.39, 1.0, 0.22 if number == 1 else 0.24)
+RULES = {"M1.e": (METAL1, 0.3, 1.0, 0.22), "M1.f": (METAL1, 10.0, 10.0, 0.6)}
+for number, layer in enumerate((METAL2, METAL3, METAL4, METAL5), start=2):
+    RULES[f"M{number}.e"] = (layer, 0.39, 1.0, 0.24)
     RULES[f"M{number}.f"] = (layer, 10.0, 10.0, 0.6)
 # places printed for each rule
 SHOWN = 3
@@ -36,11 +36,10 @@ def violations(layout, top, rule):
     layer, width, run, space = (RULES[rule][0], *(round(value / layout.dbu) for value in RULES[rule][1:]))
     metal = db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
     wide = metal.sized(-(width // 2)).sized(width // 2) & metal
-    limit, least_run = space, run + 1
     # The kit's deck checks the layer against its wide part alone, which finds a narrow line beside a wide one but
     # not two wide lines, so the wide part is checked against itself as well.
-    found = wide.space_check(limit, False, db.Metrics.Euclidian, None, least_run, None)
-    found += metal.separation_check(wide, limit, False, db.Metrics.Euclidian, None, least_run, None)
+    found = wide.space_check(space, False, db.Metrics.Euclidian, None, run + 1, None)
+    found += metal.separation_check(wide, space, False, db.Metrics.Euclidian, None, run + 1, None)
     pairs = {}
     for pair in found.each():
         box = pair.bbox()
