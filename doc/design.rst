@@ -1128,4 +1128,6 @@ A poller read the CPU time of every ngspice process of the run from /proc once a
 
 Most of the growth lies in three places. Every range run now sweeps all 256 states, 0.295 CPU-s a state against 0.253. The transition and compression benches cost 44% and 62% more a run on the project's extracted netlist than on Magic's of commit cf219d8. The cause was not found in this run. The eight faults took 19.3 min, of which their ngspice runs make 15.6 min on 2 cores, against 16.0 and 13.4 min for the five faults of commit cf219d8. The rest holds the builds, each with its own extraction, and the three symmetry faults. The own checks took 1.6 min, and the tests grew by the RF, extraction and symmetry tests to 4.9 min. The safe-operating-area row at tt repeats the sweep at 27 C that the row of every corner already runs, about 40 CPU-s.
 
-A clean clone of commit 93d0524 ran .ci/run on all 8 cores with an empty HOME. It exited 0 in 27.8 min and ended SIGNOFF OPEN, with only safe_operating_area open and all eight faults caught. Outside that run, on the same machine, ``ilisize check spacing`` took 0.7 s and tests/test_spacing.py 0.4 s on one core. Commit 93d0524 was not run on 2 cores.
+A clean clone of commit 93d0524 ran .ci/run on all 8 cores with an empty HOME. It exited 0 in 27.8 min and ended SIGNOFF OPEN, with only safe_operating_area open and all eight faults caught. Outside that run, on the same machine, ``ilisize check spacing`` took 0.7 s and tests/test_spacing.py 0.4 s on one core.
+
+A clean clone of commit 2b8025e, beside a copy of shared, ran .ci/run under ``taskset -c 0,1`` with an empty HOME. It exited 0 in 55.5 min, under the 60 minutes that CI allows and over the 50 that the plan asks for, and ended as the run of commit 93d0524 did. The tests took 4.3 min, the spec check 33.5 min, the eight faults 14.9 min and the own checks 1.4 min. A second clean clone ran .ci/run on cores 2 to 7 beside it for its first 32 min and exited 0 in 31.7 min. No bench has changed since commit 2bdae63, so the CPU time of each bench was not measured again.
